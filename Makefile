@@ -1,0 +1,66 @@
+# maastim build
+
+IVERILOG ?= iverilog
+IVERILOG_FLAGS = -g2012 -Wall
+SYSTEM_PYTHON ?= python3
+
+BUILD = build
+RTL_BUILD = $(BUILD)/rtl
+VENV = $(BUILD)/venv
+PYTHON = $(VENV)/bin/python3
+SEQUENCER_SOURCES = rtl/phase_sequencer.sv
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# signoff's post scripts call python3, so the venv goes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all rtl cells venv test pytest signoff pulse clean
+
+all: rtl
+
+# Icarus image for the d_cosim benches
+rtl: $(RTL_BUILD)/phase_sequencer.vvp
+
+$(RTL_BUILD)/phase_sequencer.vvp: $(SEQUENCER_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s phase_sequencer -o $@ $(SEQUENCER_SOURCES)
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+# generated netlists
+cells: cells/dac_array.spice
+
+cells/dac_array.spice: scripts/gen_dac_array.py
+	$(SYSTEM_PYTHON) scripts/gen_dac_array.py $@
+
+# Python for the measurements, tests and plots
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	touch $@
+
+# the test command: unit tests, then every sign-off configuration whole
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl cells venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# the main job: one pulse of the whole channel at typical, with its plot
+pulse: rtl cells venv
+	signoff sim signoff/maastim.toml channel --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/maastim.sim.channel/spec/channel/tt/channel.dat build/pulse.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,61 @@
+maastim charge balance, code 77 (120.8 uA), 100 us phases, 10 us gap
+
+.include $ROOT/cells/stim_channel.spice
+
+.param edge = 5n
+.param t_open = 3u
+.param t_cat = 5u
+.param t_gap = 105u
+.param t_ano = 115u
+.param t_end = 215u
+.param t_close = 217u
+.param t_stop = 226u
+.csparam stop_time = {t_stop}
+
+* supplies and electrode return
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+vret ret 0 {vcc/2}
+
+* bench reference current with its own impedance
+iref 0 iref 12.549u
+rref iref 0 100meg
+cref iref 0 5p
+
+* code 77 (0100 1101) through 1 kohm
+vhigh high_s 0 {vdd}
+rc0 high_s code0 1k
+rc1 0 code1 1k
+rc2 high_s code2 1k
+rc3 high_s code3 1k
+rc4 0 code4 1k
+rc5 0 code5 1k
+rc6 high_s code6 1k
+rc7 0 code7 1k
+
+* phase enables from the bench, 5 ns edges through 1 kohm
+vren ren_s 0 PWL(0 {vdd} {t_open} {vdd} {t_open+edge} 0 {t_close} 0 {t_close+edge} {vdd})
+rren ren_s ret_en 1k
+vcat cat_s 0 PWL(0 0 {t_cat} 0 {t_cat+edge} {vdd} {t_gap} {vdd} {t_gap+edge} 0)
+rcat cat_s cat_en 1k
+vano ano_s 0 PWL(0 0 {t_ano} 0 {t_ano+edge} {vdd} {t_end} {vdd} {t_end+edge} 0)
+rano ano_s ano_en 1k
+
+* electrode: sense resistor, blocking capacitor, tissue
+rsense elec es 10
+cblock es eb 1u
+rtissue eb ret 2.5k
+
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
+
+.control
+save elec es cat_en ano_en
+tran 200n $&stop_time
+let isense = (v(elec) - v(es)) / 10
+let cat = v(cat_en)
+let ano = v(ano_en)
+set wr_singlescale
+set wr_vecnames
+wrdata charge.dat isense cat ano
+.endc
+.end

@@ -1,0 +1,76 @@
+maastim DAC linearity, full sweep of every code in both phases, electrode held at vcc/2
+
+.include $ROOT/cells/stim_channel.spice
+
+.csparam logic_high = {vdd}
+.param logic_high = {vdd}
+.csparam vcc_level = {vcc}
+
+* supplies, electrode held at mid-rail
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+vret ret 0 {vcc/2}
+vhold elec 0 {vcc/2}
+
+* bench reference current with its own impedance
+iref 0 iref 12.549u
+rref iref 0 100meg
+cref iref 0 5p
+
+* Every code in one DC sweep of vcode; each bit source takes its bit of the swept
+* value, so the solver continues from the previous code instead of a fresh op.
+vcode code_v 0 0
+bc0 c0_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 1) - 2 * floor((v(code_v) + 0.5) / 2))
+bc1 c1_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 2) - 2 * floor((v(code_v) + 0.5) / 4))
+bc2 c2_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 4) - 2 * floor((v(code_v) + 0.5) / 8))
+bc3 c3_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 8) - 2 * floor((v(code_v) + 0.5) / 16))
+bc4 c4_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 16) - 2 * floor((v(code_v) + 0.5) / 32))
+bc5 c5_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 32) - 2 * floor((v(code_v) + 0.5) / 64))
+bc6 c6_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 64) - 2 * floor((v(code_v) + 0.5) / 128))
+bc7 c7_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 128) - 2 * floor((v(code_v) + 0.5) / 256))
+
+* code bits and phase enables, each through 1 kohm
+rc0 c0_s code0 1k
+rc1 c1_s code1 1k
+rc2 c2_s code2 1k
+rc3 c3_s code3 1k
+rc4 c4_s code4 1k
+rc5 c5_s code5 1k
+rc6 c6_s code6 1k
+rc7 c7_s code7 1k
+vcat cat_s 0 {logic_high}
+rcat cat_s cat_en 1k
+vano ano_s 0 0
+rano ano_s ano_en 1k
+rren 0 ret_en 1k
+
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
+
+.control
+save vhold#branch code_v xdut.cat_g xdut.ano_g xdut.pu_g vcc
+
+* cathodic
+dc vcode 0 255 1
+let i_cat = -i(vhold)
+let cat_ok = vecmin(v(xdut.cat_g)) gt 0.9 * v(vcc)[0]
+
+* anodic
+alter vcat dc=0
+alter vano dc=$&logic_high
+dc vcode 0 255 1
+let i_ano = i(vhold)
+let i_cat = dc1.i_cat
+let code = v(code_v)
+let ano_ok = vecmin(v(xdut.ano_g)) gt 0.9 * v(vcc)[0] & vecmin(v(xdut.pu_g)) gt 0.9 * v(vcc)[0]
+
+* A failed operating point can leave a shifter latch half-way; then nothing is written.
+if ano_ok & dc1.cat_ok
+  setscale code
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dnl.dat i_cat i_ano
+else
+  echo "gate drive did not resolve during the sweep"
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reading it against the specification. Each
+finding below came with a worked failing case. The plan was changed as listed and no limit was
+eased. A second reading of the revised plan gave cases 11 to 14, which were each checked with
+the shortest simulation that shows them (one bench at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Break-before-make steering lets node D float. At code 255 the array drains fall to 0 V,
+       every unit leaves saturation and vbn is kicked, so the phase current starts 20 to 60 %
+       off and takes 0.5 to 0.9 us to reach 1 %.
+     - high
+     - M_dum's gate is fixed at vdum, so M_dum and M_cat or M_ano form a differential pair and
+       node D never floats. vbn, vcn and vdum are decoupled with MIM capacitors.
+     - settling row, every corner, vcc 4.5 and 5.5 V
+   * - 2
+     - Power-up with vcc first leaves the cross-coupled shifters in any state, which can connect
+       the electrode to the unpowered vdd (about 0.65 mA).
+     - high
+     - supply_guard holds every shifter low, and so the mirror pull-up on, until vdd is valid.
+     - startup row, both orders, both vcc extremes
+   * - 3
+     - A pfet_01v8 dummy load drops 1.1 V at 400 uA at ss_cold, so node D falls below the
+       cascodes' saturation at rest.
+     - high
+     - The dummy is pfet_01v8_lvt (0.57 V drop at ss_cold in the full_scale bench).
+     - standby_node_d_margin row, settling row
+   * - 4
+     - The iref pin sat on vcn, above vdd, so a reference fed from vdd saturates.
+     - medium
+     - iref enters the reference leg's low-voltage cascode diode; the pin is vbn (0.82 to 0.88 V).
+     - full_scale row with the bench's iref source
+   * - 5
+     - Settling to 1 % of the final value cannot be measured after the phase-end edges, whose
+       final value is leakage.
+     - medium
+     - The band is 1 % of the full-scale step on all four edges.
+     - settling row; settling tests on known exponentials, rising and falling
+   * - 6
+     - The shifter's worst case is ss, 0 C, vdd 1.62 V with vcc 5.5 V, which no corner held.
+     - medium
+     - settling and startup run at vcc 4.5 and 5.5 V at every corner.
+     - settling and startup rows
+   * - 7
+     - Anodic mirror mismatch was budgeted at 400 uA; at 120 uA it leaves little margin on
+       charge balance.
+     - medium
+     - Main mirror devices are 1,400 um2 each (W/L 700/2).
+     - charge_imbalance row, 10 samples at every corner
+   * - 8
+     - CI time of 256 fresh operating points per DNL sample.
+     - medium
+     - The dnl bench measures code 0 and the single-bit codes and superposes them. One full sweep
+       of every code at typical shows that superposition holds.
+     - dnl row; dnl_superposition row; wall time printed per configuration
+   * - 9
+     - At low codes node D met the dummy node when the dummy path came back, pushing charge into
+       vdd at each phase end.
+     - low
+     - Removed by fix 1, since M_dum only conducts from the dummy into node D.
+     - charge_imbalance row
+   * - 10
+     - The anodic phase draws 800 uA from vcc, not 400 uA.
+     - low
+     - Budget corrected.
+     - channel bench prints vdd and vcc currents in each phase
+   * - 11
+     - With either supply absent the reference leg is open and iref charges vbn towards the
+       source's compliance. Without a fix the startup bench showed vbn at 600 V (ideal source,
+       100 Mohm) while the electrode current stayed under 1 uA, so the startup row passed.
+     - high
+     - A diode-connected nfet from vbn to dref carries iref whenever the leg is open. In
+       operation it is off, and whatever it carries still flows through the reference units.
+     - startup_vbn row (at most 1.95 V), both orders, every corner
+   * - 12
+     - Nothing removes charge left on the blocking capacitor, so an imbalance accumulates over a
+       pulse train and uses up the headroom.
+     - medium
+     - A return pin and a switch of about 10 kohm (return_switch) connect the electrode to it in
+       standby only. The sequencer opens it three cycles before the cathodic phase and closes it
+       one cycle after the anodic phase.
+     - pulse_train_drift row: eight pulses at 250 pulses/s with the anodic phase 1.5 % short drift
+       0.07 mV in the last period at tt, against 0.79 mV with the switch removed
+   * - 13
+     - Width and gap read live during a pulse give unequal phases.
+     - medium
+     - The sequencer latches width and gap when it accepts start, and both phases use the
+       latched width.
+     - sequencer_bench row, which changes both inputs in every busy state
+   * - 14
+     - A code change made with start kicks vbn, and the first phase begins before it recovers.
+       With a one-cycle lead-in the cathodic edge took 0.38 us at tt (against 0.037 us with
+       three cycles).
+     - medium
+     - The sequencer waits three cycles after accepting start before the cathodic phase.
+     - code_step_settling row, whole channel with the code stepped at start

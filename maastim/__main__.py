@@ -1,0 +1,78 @@
+"""Command line: python3 -m maastim BENCH [--dir FOLDER] prints the bench's figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import benches
+from .data import MeasurementError
+
+BENCHES = {
+    "dnl": benches.dnl,
+    "dnl_full": benches.dnl_full,
+    "compliance": benches.compliance,
+    "settling": benches.settling,
+    "charge_balance": benches.charge_balance,
+    "channel": benches.channel,
+    "startup": benches.startup,
+    "standby": benches.standby,
+    "pulse_train": benches.pulse_train,
+}
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m maastim",
+        description="Print the figures of one maastim bench as 'name = number' lines.",
+    )
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument(
+        "--dir", type=Path, help="run folder holding the bench data (default: $SIGNOFF_DIR)"
+    )
+    commands = parser.add_subparsers(
+        dest="bench", required=True, metavar="BENCH", help=", ".join(BENCHES)
+    )
+    for name in BENCHES:
+        command = commands.add_parser(name, parents=[common])
+        if name == "channel":
+            command.add_argument("--code", type=int, required=True, help="DAC code, 1..255")
+            command.add_argument(
+                "--width-us", type=float, required=True, help="phase width in us"
+            )
+    return parser
+
+
+def run_folder(option: Path | None) -> Path:
+    if option is not None:
+        return option
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder, set SIGNOFF_DIR or pass --dir")
+    return Path(folder)
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        folder = run_folder(args.dir)
+        if args.bench == "channel":
+            figures = benches.channel(folder, args.code, args.width_us)
+        else:
+            figures = BENCHES[args.bench](folder)
+        # Check every figure before printing any, because a non-finite one means bad data
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"maastim {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

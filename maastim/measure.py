@@ -1,0 +1,343 @@
+"""Measurements on bench waveforms. Every function takes SI units and numpy arrays."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .data import MeasurementError
+
+CODES = 256
+FULL_SCALE = 400e-6
+LSB = FULL_SCALE / (CODES - 1)
+US = 1e-6
+
+
+# Waveform helpers
+
+def check_scale(scale: np.ndarray, name: str = "time") -> None:
+    if scale.size < 2:
+        raise MeasurementError(f"{name} has fewer than 2 points")
+    if np.any(np.diff(scale) < 0):
+        raise MeasurementError(f"{name} is not in increasing order")
+    if scale[-1] <= scale[0]:
+        raise MeasurementError(f"{name} spans no interval")
+
+
+def integrate(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Trapezoid integral over [start, stop], with the end points interpolated."""
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasurementError(
+            f"integration window {start / US:.6g} us to {stop / US:.6g} us is outside the data "
+            f"({time[0] / US:.6g} us to {time[-1] / US:.6g} us)"
+        )
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(
+        ([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)])
+    )
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1])) / 2)
+
+
+def mean_over(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Time-weighted mean over [start, stop]."""
+    if stop <= start:
+        raise MeasurementError(
+            f"empty averaging window {start / US:.6g} us to {stop / US:.6g} us"
+        )
+    return integrate(time, values, start, stop) / (stop - start)
+
+
+def settle_point(time, values, final, band, start, stop, closed=False) -> float:
+    """Instant of the last return of values into final +- band within the window.
+
+    The window is [start, stop), or [start, stop] when closed. The result is start
+    when no sample is outside the band, and stop when the last sample still is.
+    """
+    inside = (time >= start) & ((time <= stop) if closed else (time < stop))
+    index = np.flatnonzero(inside)
+    if index.size < 2:
+        raise MeasurementError(
+            f"fewer than 2 samples from {start / US:.6g} us to {stop / US:.6g} us"
+        )
+
+    error = values[index] - final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return float(start)
+    last = outside[-1]
+    if last == index.size - 1:
+        return float(stop)
+
+    # The next sample is inside the band, so the crossing lies on the side of the last excursion
+    level = math.copysign(band, error[last])
+    before, after = index[last], index[last + 1]
+    fraction = (level - error[last]) / (error[last + 1] - error[last])
+    return float(time[before] + fraction * (time[after] - time[before]))
+
+
+# Phase edges
+
+@dataclass(frozen=True)
+class Edges:
+    cat_rise: float
+    cat_fall: float
+    ano_rise: float
+    ano_fall: float
+
+    @property
+    def gap(self) -> float:
+        return self.ano_rise - self.cat_fall
+
+    def __iter__(self):
+        return iter((self.cat_rise, self.cat_fall, self.ano_rise, self.ano_fall))
+
+
+def crossings(time: np.ndarray, signal: np.ndarray, level: float) -> list[tuple[float, bool]]:
+    """Interpolated crossings of level as (time, rising) pairs."""
+    high = signal > level
+    index = np.flatnonzero(high[1:] != high[:-1])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    instants = time[index] + fraction * (time[index + 1] - time[index])
+    return [(float(t), bool(rising)) for t, rising in zip(instants, high[index + 1])]
+
+
+def phase_edges(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> Edges:
+    """Find the four phase edges at half of each gate command's maximum."""
+    check_scale(time)
+    found = []
+    for name, command in (("cat", cat), ("ano", ano)):
+        top = float(np.max(command))
+        if top <= 0:
+            raise MeasurementError(f"{name} command never goes above 0 V")
+        found += [(t, name, rising) for t, rising in crossings(time, command, top / 2)]
+    found.sort()
+
+    expected = [("cat", True), ("cat", False), ("ano", True), ("ano", False)]
+    instants = [t for t, _, _ in found]
+    if [(name, rising) for _, name, rising in found] != expected or any(
+        later <= earlier for earlier, later in zip(instants, instants[1:])
+    ):
+        seen = ", ".join(
+            f"{name} {'rise' if rising else 'fall'} at {t / US:.6g} us" for t, name, rising in found
+        )
+        raise MeasurementError(
+            "expected cat rise, cat fall, ano rise, ano fall in this order, found "
+            + (seen or "no edges")
+        )
+    return Edges(*instants)
+
+
+# DAC linearity
+
+def order_by_code(code: np.ndarray, *columns: np.ndarray) -> list[np.ndarray]:
+    """Reorder columns by DAC code, which must hold each code 0..255 exactly once."""
+    rounded = np.round(code)
+    if np.any(np.abs(code - rounded) > 1e-6):
+        raise MeasurementError("code column holds a value that is not an integer")
+    rounded = rounded.astype(int)
+    if np.any((rounded < 0) | (rounded >= CODES)):
+        raise MeasurementError(f"code column holds a value outside 0..{CODES - 1}")
+    counts = np.bincount(rounded, minlength=CODES)
+    if np.any(counts != 1):
+        missing = np.flatnonzero(counts == 0).tolist()
+        repeated = np.flatnonzero(counts > 1).tolist()
+        raise MeasurementError(f"codes missing {missing[:10]}, repeated {repeated[:10]}")
+    order = np.argsort(rounded)
+    return [column[order] for column in columns]
+
+
+@dataclass(frozen=True)
+class Linearity:
+    lsb: float
+    dnl: np.ndarray
+    inl: np.ndarray
+
+    @property
+    def worst_dnl(self) -> float:
+        return float(np.max(np.abs(self.dnl)))
+
+    @property
+    def worst_inl(self) -> float:
+        return float(np.max(np.abs(self.inl)))
+
+
+def linearity(current: np.ndarray, phase: str = "") -> Linearity:
+    """End-point DNL and INL in LSB of a current indexed by code."""
+    if current.size != CODES:
+        raise MeasurementError(f"expected {CODES} codes, got {current.size}")
+    lsb = (current[-1] - current[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasurementError(
+            f"{phase} full scale is not above code 0 (end-point LSB {lsb:.6g} A)".strip()
+        )
+    dnl = np.diff(current) / lsb - 1
+    inl = (current - current[0]) / lsb - np.arange(CODES)
+    return Linearity(float(lsb), dnl, inl)
+
+
+GROUP_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128)
+
+
+def group_currents(code: np.ndarray, current: np.ndarray) -> np.ndarray:
+    """Currents at code 0 and at each single-bit code, in that order."""
+    rounded = np.round(code)
+    if np.any(np.abs(code - rounded) > 1e-6):
+        raise MeasurementError("code column holds a value that is not an integer")
+    found = sorted(rounded.astype(int).tolist())
+    if found != sorted(GROUP_CODES):
+        raise MeasurementError(f"expected codes {list(GROUP_CODES)}, found {found}")
+    order = np.argsort(rounded)
+    return current[order]
+
+
+def superpose(groups: np.ndarray) -> np.ndarray:
+    """Current at every code from code 0 and the single-bit codes, taking each group's
+    step as independent of the others."""
+    if groups.size != len(GROUP_CODES):
+        raise MeasurementError(f"expected {len(GROUP_CODES)} group currents, got {groups.size}")
+    codes = np.arange(CODES)
+    current = np.full(CODES, groups[0], dtype=float)
+    for bit in range(8):
+        current += ((codes >> bit) & 1) * (groups[bit + 1] - groups[0])
+    return current
+
+
+def superposition_error_lsb(current: np.ndarray) -> float:
+    """Largest gap between a full sweep and its own superposed prediction, in end-point LSB."""
+    result = linearity(current)
+    predicted = superpose(current[list(GROUP_CODES)])
+    return float(np.max(np.abs(current - predicted)) / result.lsb)
+
+
+# Output compliance
+
+def flatness_pct(voltage: np.ndarray, current: np.ndarray) -> float:
+    """Largest deviation from the mid-sweep current, in percent of it."""
+    order = np.argsort(voltage, kind="stable")
+    voltage, current = voltage[order], current[order]
+    check_scale(voltage, "electrode voltage")
+    middle = (voltage[0] + voltage[-1]) / 2
+    reference = float(np.interp(middle, voltage, current))
+    if reference <= 0:
+        raise MeasurementError(f"current at mid sweep is {reference:.6g} A, not positive")
+    return float(100 * np.max(np.abs(current - reference)) / reference)
+
+
+# Settling
+
+@dataclass(frozen=True)
+class Settling:
+    times: tuple[float, float, float, float]
+    finals: tuple[float, float, float, float]
+    full_scale: float
+
+
+def settling(time: np.ndarray, isense: np.ndarray, edges: Edges) -> Settling:
+    """Time from each edge until isense stays within 1 % of the full-scale step."""
+    bounds = list(edges) + [float(time[-1])]
+
+    finals = []
+    for start, stop in zip(bounds, bounds[1:]):
+        finals.append(mean_over(time, isense, stop - 0.05 * (stop - start), stop))
+    full_scale = max(abs(finals[0]), abs(finals[2]))
+    if full_scale <= 0:
+        raise MeasurementError("settled phase currents are both zero")
+
+    times = []
+    for number, (start, stop) in enumerate(zip(bounds, bounds[1:])):
+        settled = settle_point(
+            time, isense, finals[number], 0.01 * full_scale, start, stop, closed=number == 3
+        )
+        times.append(settled - start)
+    return Settling(tuple(times), tuple(finals), full_scale)
+
+
+# Charge
+
+def phase_charges(time: np.ndarray, isense: np.ndarray, edges: Edges) -> tuple[float, float]:
+    """Cathodic and anodic charge in C, both positive for a correct pulse."""
+    middle = (edges.cat_fall + edges.ano_rise) / 2
+    start = max(edges.cat_rise - 1 * US, float(time[0]))
+    stop = min(edges.ano_fall + edges.gap, float(time[-1]))
+    cathodic = -integrate(time, isense, start, middle)
+    anodic = integrate(time, isense, middle, stop)
+    if not (cathodic > 0 and anodic > 0):
+        raise MeasurementError(
+            f"phase charges must both be positive, got cathodic {cathodic:.6g} C "
+            f"and anodic {anodic:.6g} C"
+        )
+    return cathodic, anodic
+
+
+def imbalance_pct(cathodic: float, anodic: float) -> float:
+    return 100 * abs(anodic - cathodic) / cathodic
+
+
+def programmed_charge(code: int, width: float) -> float:
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise MeasurementError(f"code must be an integer 0..{CODES - 1}, got {code!r}")
+    if not (math.isfinite(width) and width > 0):
+        raise MeasurementError(f"pulse width must be positive, got {width!r} s")
+    if code == 0:
+        raise MeasurementError("code 0 programs no charge to compare against")
+    return code * LSB * width
+
+
+def supply_windows(time: np.ndarray, edges: Edges) -> dict[str, tuple[float, float]]:
+    """Averaging windows for the supply currents, clear of each edge's transient."""
+    windows = {
+        "standby": (float(time[0]) + 5 * US, edges.cat_rise - 1 * US),
+        "cat": (edges.cat_rise + 2 * US, edges.cat_fall),
+        "gap": (edges.cat_fall + 1 * US, edges.ano_rise),
+        "ano": (edges.ano_rise + 2 * US, edges.ano_fall),
+    }
+    for name, (start, stop) in windows.items():
+        if stop - start < 0.5 * US:
+            raise MeasurementError(
+                f"{name} window {start / US:.6g} us to {stop / US:.6g} us is shorter than 0.5 us"
+            )
+    return windows
+
+
+# Standby
+
+def standby_current(time: np.ndarray, total: np.ndarray) -> float:
+    """Time-weighted mean over the last 20 % of the span."""
+    check_scale(time)
+    span = time[-1] - time[0]
+    return mean_over(time, total, float(time[-1] - 0.2 * span), float(time[-1]))
+
+
+def bias_settle(time: np.ndarray, bias: np.ndarray, name: str = "bias") -> float:
+    """Time from the start of data until bias stays within 1 % of its final value."""
+    check_scale(time)
+    span = time[-1] - time[0]
+    final = mean_over(time, bias, float(time[-1] - 0.05 * span), float(time[-1]))
+    if final == 0:
+        raise MeasurementError(f"{name} settles to 0 V, so a 1 % band has no width")
+    settled = settle_point(
+        time, bias, final, 0.01 * abs(final), float(time[0]), float(time[-1]), closed=True
+    )
+    return settled - float(time[0])
+
+
+# Pulse train
+
+def pulse_baselines(time: np.ndarray, voltage: np.ndarray, cat: np.ndarray,
+                    before: float = 1 * US) -> np.ndarray:
+    """Voltage a little before each cathodic rise, one value per pulse."""
+    check_scale(time)
+    rises = [t for t, rising in crossings(time, cat, float(np.max(cat)) / 2) if rising]
+    if len(rises) < 3:
+        raise MeasurementError(f"expected at least 3 pulses, found {len(rises)}")
+    instants = np.array(rises) - before
+    if instants[0] < time[0]:
+        raise MeasurementError("first pulse starts before the data does")
+    return np.interp(instants, time, voltage)
+
+
+def train_drift(baselines: np.ndarray) -> tuple[float, float]:
+    """Residual of the last baseline against the first, and the step between the last two."""
+    return (float(abs(baselines[-1] - baselines[0])),
+            float(abs(baselines[-1] - baselines[-2])))
