@@ -107,6 +107,10 @@ rsense elec es 10
 cblock es eb 1u
 rtissue eb ret 2.5k
 
+* The sequencer's outputs are undefined at the operating point, so the return switch can
+* be open there and the capacitor would start charged; start it empty, as after a long rest.
+.ic v(es)={vcc/2} v(eb)={vcc/2}
+
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
 
 .control

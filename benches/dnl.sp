@@ -1,4 +1,4 @@
-maastim DAC linearity from the group currents, both phases, electrode held at vcc/2
+maastim DAC linearity from the carry codes, both phases, electrode held at vcc/2
 
 .include $ROOT/cells/stim_channel.spice
 
@@ -43,187 +43,79 @@ xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_e
 
 .control
 save vhold#branch xdut.cat_g xdut.ano_g xdut.pu_g vcc
+
+* Code 0, full scale, and both sides of every carry: with superposing groups each
+* step's DNL depends only on the carry it crosses, and the groups give INL.
 setplot const
-let code = vector(9)
-let i_cat = vector(9)
-let i_ano = vector(9)
+compose code values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255
+let points = length(code)
+let i_cat = vector(points)
+let i_ano = vector(points)
 let unresolved = 0
 
-* cathodic: code 0, then each bit alone
-alter vcat dc=$&logic_high
-alter vano dc=0
-op
-let const.i_cat[0] = -i(vhold)
-let const.code[0] = 0
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
+let phase = 0
+while phase lt 2
+  if phase = 0
+    alter vcat dc=$&logic_high
+    alter vano dc=0
+  else
+    alter vcat dc=0
+    alter vano dc=$&logic_high
+  end
+  let index = 0
+  while index lt points
+    let rest = const.code[index]
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc0 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc1 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc2 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc3 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc4 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc5 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc6 dc=$&level
+    let rest = floor(rest / 2)
+    let level = logic_high * (rest - 2 * floor(rest / 2))
+    alter vc7 dc=$&level
+    let rest = floor(rest / 2)
+    op
+    * A failed operating point can leave a shifter latch half-way; count it.
+    if phase = 0
+      let const.i_cat[index] = -i(vhold)
+      if v(xdut.cat_g) lt 0.9 * v(vcc)
+        let const.unresolved = const.unresolved + 1
+      end
+    else
+      let const.i_ano[index] = i(vhold)
+      if v(xdut.ano_g) lt 0.9 * v(vcc) | v(xdut.pu_g) lt 0.9 * v(vcc)
+        let const.unresolved = const.unresolved + 1
+      end
+    end
+    destroy all
+    let index = index + 1
+  end
+  let phase = phase + 1
 end
-destroy all
-alter vc0 dc=$&logic_high
-op
-let const.i_cat[1] = -i(vhold)
-let const.code[1] = 1
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc0 dc=0
-alter vc1 dc=$&logic_high
-op
-let const.i_cat[2] = -i(vhold)
-let const.code[2] = 2
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc1 dc=0
-alter vc2 dc=$&logic_high
-op
-let const.i_cat[3] = -i(vhold)
-let const.code[3] = 4
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc2 dc=0
-alter vc3 dc=$&logic_high
-op
-let const.i_cat[4] = -i(vhold)
-let const.code[4] = 8
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc3 dc=0
-alter vc4 dc=$&logic_high
-op
-let const.i_cat[5] = -i(vhold)
-let const.code[5] = 16
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc4 dc=0
-alter vc5 dc=$&logic_high
-op
-let const.i_cat[6] = -i(vhold)
-let const.code[6] = 32
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc5 dc=0
-alter vc6 dc=$&logic_high
-op
-let const.i_cat[7] = -i(vhold)
-let const.code[7] = 64
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc6 dc=0
-alter vc7 dc=$&logic_high
-op
-let const.i_cat[8] = -i(vhold)
-let const.code[8] = 128
-if v(xdut.cat_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc7 dc=0
 
-* anodic: code 0, then each bit alone
-alter vcat dc=0
-alter vano dc=$&logic_high
-op
-let const.i_ano[0] = i(vhold)
-let const.code[0] = 0
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc0 dc=$&logic_high
-op
-let const.i_ano[1] = i(vhold)
-let const.code[1] = 1
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc0 dc=0
-alter vc1 dc=$&logic_high
-op
-let const.i_ano[2] = i(vhold)
-let const.code[2] = 2
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc1 dc=0
-alter vc2 dc=$&logic_high
-op
-let const.i_ano[3] = i(vhold)
-let const.code[3] = 4
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc2 dc=0
-alter vc3 dc=$&logic_high
-op
-let const.i_ano[4] = i(vhold)
-let const.code[4] = 8
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc3 dc=0
-alter vc4 dc=$&logic_high
-op
-let const.i_ano[5] = i(vhold)
-let const.code[5] = 16
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc4 dc=0
-alter vc5 dc=$&logic_high
-op
-let const.i_ano[6] = i(vhold)
-let const.code[6] = 32
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc5 dc=0
-alter vc6 dc=$&logic_high
-op
-let const.i_ano[7] = i(vhold)
-let const.code[7] = 64
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc6 dc=0
-alter vc7 dc=$&logic_high
-op
-let const.i_ano[8] = i(vhold)
-let const.code[8] = 128
-if v(xdut.ano_g) lt 0.9 * v(vcc)
-  let const.unresolved = const.unresolved + 1
-end
-destroy all
-alter vc7 dc=0
-
-* A failed operating point can leave a shifter latch half-way; then nothing is written.
 setplot const
 if unresolved = 0
   setscale code
   set wr_singlescale
   set wr_vecnames
-  wrdata groups.dat i_cat i_ano
+  wrdata carries.dat i_cat i_ano
 else
-  echo "gate drive did not resolve at some codes"
+  echo "gate drive unresolved at some codes"
 end
 .endc
 .end

@@ -60,9 +60,10 @@ the shortest simulation that shows them (one bench at tt).
    * - 8
      - CI time of 256 fresh operating points per DNL sample.
      - medium
-     - The dnl bench measures code 0 and the single-bit codes and superposes them. One full sweep
-       of every code at typical shows that superposition holds.
-     - dnl row; dnl_superposition row; wall time printed per configuration
+     - The dnl bench measures code 0, full scale and both sides of every carry (16 codes a phase),
+       since the DNL of each step depends only on the carry that it crosses. One full sweep of
+       every code at typical shows that this holds (0.004 LSB).
+     - dnl row; dnl_carry_method row; wall time printed per configuration
    * - 9
      - At low codes node D met the dummy node when the dummy path came back, pushing charge into
        vdd at each phase end.

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .data import read_table
 from .measure import US
@@ -27,21 +29,29 @@ def _linearity_figures(cat, ano) -> Figures:
 
 
 def dnl(folder: Path) -> Figures:
-    """Linearity from code 0 and the single-bit codes, by superposition."""
-    table = read_table(folder / "groups.dat", ["code", "i_cat", "i_ano"])
-    cat = measure.superpose(measure.group_currents(table["code"], table["i_cat"]))
-    ano = measure.superpose(measure.group_currents(table["code"], table["i_ano"]))
-    return _linearity_figures(cat, ano)
+    """DNL from the steps across each carry, INL from the single-bit codes by superposition."""
+    table = read_table(folder / "carries.dat", ["code", "i_cat", "i_ano"])
+    figures = []
+    lsbs = []
+    for phase in ("cat", "ano"):
+        current = measure.pick_codes(table["code"], table[f"i_{phase}"], measure.CARRY_CODES)
+        lsb, steps = measure.carry_dnl(current, phase)
+        groups = np.array([current[code] for code in measure.GROUP_CODES])
+        inl = measure.linearity(measure.superpose(groups), phase).worst_inl
+        figures += [("dnl_lsb", float(np.max(np.abs(steps)))), ("inl_lsb", inl)]
+        lsbs.append(lsb)
+    figures += [("lsb_cat_ua", lsbs[0] * UA), ("lsb_ano_ua", lsbs[1] * UA)]
+    return figures
 
 
 def dnl_full(folder: Path) -> Figures:
-    """Linearity from a sweep of every code, and how far superposition is from it."""
+    """Linearity from a sweep of every code, and how far the carry-code method is from it."""
     table = read_table(folder / "dnl.dat", ["code", "i_cat", "i_ano"])
     cat, ano = measure.order_by_code(table["code"], table["i_cat"], table["i_ano"])
     figures = _linearity_figures(cat, ano)
     figures += [
-        ("superposition_lsb", measure.superposition_error_lsb(cat)),
-        ("superposition_lsb", measure.superposition_error_lsb(ano)),
+        ("carry_method_lsb", measure.carry_method_error_lsb(cat)),
+        ("carry_method_lsb", measure.carry_method_error_lsb(ano)),
     ]
     return figures
 

@@ -177,18 +177,18 @@ def linearity(current: np.ndarray, phase: str = "") -> Linearity:
 
 
 GROUP_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128)
+CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
 
 
-def group_currents(code: np.ndarray, current: np.ndarray) -> np.ndarray:
-    """Currents at code 0 and at each single-bit code, in that order."""
+def pick_codes(code: np.ndarray, current: np.ndarray, wanted: tuple[int, ...]) -> dict[int, float]:
+    """Current by code, where the code column must hold exactly the wanted codes."""
     rounded = np.round(code)
     if np.any(np.abs(code - rounded) > 1e-6):
         raise MeasurementError("code column holds a value that is not an integer")
     found = sorted(rounded.astype(int).tolist())
-    if found != sorted(GROUP_CODES):
-        raise MeasurementError(f"expected codes {list(GROUP_CODES)}, found {found}")
-    order = np.argsort(rounded)
-    return current[order]
+    if found != sorted(wanted):
+        raise MeasurementError(f"expected codes {list(wanted)}, found {found}")
+    return {int(key): float(value) for key, value in zip(rounded, current)}
 
 
 def superpose(groups: np.ndarray) -> np.ndarray:
@@ -203,11 +203,29 @@ def superpose(groups: np.ndarray) -> np.ndarray:
     return current
 
 
-def superposition_error_lsb(current: np.ndarray) -> float:
-    """Largest gap between a full sweep and its own superposed prediction, in end-point LSB."""
+def carry_level(code: int) -> int:
+    """Which carry the step from code - 1 to code crosses (trailing zeros of code)."""
+    return (code & -code).bit_length() - 1
+
+
+def carry_dnl(current: dict[int, float], phase: str = "") -> tuple[float, np.ndarray]:
+    """End-point LSB and the DNL of the step across each of the 8 carries."""
+    lsb = (current[255] - current[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasurementError(
+            f"{phase} full scale is not above code 0 (end-point LSB {lsb:.6g} A)".strip()
+        )
+    dnl = np.array([(current[1 << k] - current[(1 << k) - 1]) / lsb - 1 for k in range(8)])
+    return float(lsb), dnl
+
+
+def carry_method_error_lsb(current: np.ndarray) -> float:
+    """Largest gap, over every step of a full sweep, between its DNL and the DNL that the
+    carry codes give for the same carry."""
     result = linearity(current)
-    predicted = superpose(current[list(GROUP_CODES)])
-    return float(np.max(np.abs(current - predicted)) / result.lsb)
+    _, carries = carry_dnl({code: float(current[code]) for code in CARRY_CODES})
+    predicted = np.array([carries[carry_level(code)] for code in range(1, CODES)])
+    return float(np.max(np.abs(result.dnl - predicted)))
 
 
 # Output compliance

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from maastim.measure import CARRY_CODES
+
 from test_measure import (
     SUPPLY_LEVELS,
     US,
@@ -84,9 +86,9 @@ def test_dnl(tmp_path, worse_in_cat):
         expected = glitch_figures + bow_figures + [("lsb_cat_ua", 1.6), ("lsb_ano_ua", 1.5)]
     else:
         expected = bow_figures + glitch_figures + [("lsb_cat_ua", 1.5), ("lsb_ano_ua", 1.6)]
-    # The glitch at code 37 is 0.5 LSB off the superposed line, the bow 43180 * 1e-4 at code 255
-    superposition = [0.5, 4.318] if worse_in_cat else [4.318, 0.5]
-    expected += [("superposition_lsb", value) for value in superposition]
+    # The carry codes miss the glitch at code 37 by 0.5 LSB and the bow by 2 * 1e-4 * 254
+    method = [0.5, 0.0508] if worse_in_cat else [0.0508, 0.5]
+    expected += [("carry_method_lsb", value) for value in method]
     check(run("dnl_full", tmp_path), expected)
 
 
@@ -109,20 +111,21 @@ def test_dnl_rejects_bad_data(tmp_path, fault):
     assert_failed(run("dnl_full", tmp_path))
 
 
-def carry_error_groups(lsb, error):
-    """Code 0 and single-bit currents of a DAC whose group 7 is error LSB heavy."""
-    steps = np.array([2.0 ** bit for bit in range(8)])
-    steps[7] += error
-    return 0.2e-6 + lsb * np.concatenate(([0.0], steps))
+def carry_error_dac(lsb, error):
+    """Currents at the carry codes of a DAC whose group 7 is error LSB heavy."""
+    weights = np.array([2.0 ** bit for bit in range(8)])
+    weights[7] += error
+    codes = np.array(CARRY_CODES)
+    return 0.2e-6 + lsb * sum(((codes >> bit) & 1) * weights[bit] for bit in range(8))
 
 
 @pytest.mark.parametrize("worse_in_cat", [True, False])
-def test_dnl_from_groups(tmp_path, worse_in_cat):
-    code = np.array([0, 1, 2, 4, 8, 16, 32, 64, 128])
-    heavy, light = carry_error_groups(1.5e-6, 0.6), carry_error_groups(1.6e-6, -0.2)
+def test_dnl_from_carries(tmp_path, worse_in_cat):
+    code = np.array(CARRY_CODES)
+    heavy, light = carry_error_dac(1.5e-6, 0.6), carry_error_dac(1.6e-6, -0.2)
     cat, ano = (heavy, light) if worse_in_cat else (light, heavy)
-    order = np.random.default_rng(3).permutation(9)
-    write_wrdata(tmp_path / "groups.dat", {"code": code[order], "i_cat": cat[order], "i_ano": ano[order]})
+    order = np.random.default_rng(3).permutation(code.size)
+    write_wrdata(tmp_path / "carries.dat", {"code": code[order], "i_cat": cat[order], "i_ano": ano[order]})
 
     def figures_of(error, lsb):
         endpoint = (255 + error) / 255
@@ -140,17 +143,17 @@ def test_dnl_from_groups(tmp_path, worse_in_cat):
 
 
 @pytest.mark.parametrize("fault", ["missing_code", "extra_code", "nan"])
-def test_dnl_from_groups_rejects_bad_data(tmp_path, fault):
-    code = np.array([0.0, 1, 2, 4, 8, 16, 32, 64, 128])
-    cat = carry_error_groups(1.5e-6, 0.0)
-    ano = carry_error_groups(1.5e-6, 0.0)
+def test_dnl_from_carries_rejects_bad_data(tmp_path, fault):
+    code = np.array(CARRY_CODES, dtype=float)
+    cat = carry_error_dac(1.5e-6, 0.0)
+    ano = carry_error_dac(1.5e-6, 0.0)
     if fault == "missing_code":
         code, cat, ano = code[:-1], cat[:-1], ano[:-1]
     elif fault == "extra_code":
         code[4] = 9
     elif fault == "nan":
         ano[3] = np.nan
-    write_wrdata(tmp_path / "groups.dat", {"code": code, "i_cat": cat, "i_ano": ano})
+    write_wrdata(tmp_path / "carries.dat", {"code": code, "i_cat": cat, "i_ano": ano})
     assert_failed(run("dnl", tmp_path))
 
 

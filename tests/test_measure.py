@@ -461,13 +461,31 @@ def test_superpose_adds_each_group_step():
     assert current[255] == pytest.approx((1 + 502) * UA)
 
 
-def test_superposition_error_of_glitch_and_bow():
-    assert measure.superposition_error_lsb(glitched_dac(glitch=0.5, at=37)) == pytest.approx(0.5)
-    assert measure.superposition_error_lsb(bowed_dac(bow=1e-4)) == pytest.approx(4.318)
+def test_carry_level():
+    assert [measure.carry_level(code) for code in (1, 2, 3, 96, 128, 255)] == [0, 1, 0, 5, 7, 0]
 
 
-@pytest.mark.parametrize("codes", [[0, 1, 2, 4, 8, 16, 32, 64], [0, 1, 2, 3, 8, 16, 32, 64, 128]])
-def test_group_currents_rejects_wrong_codes(codes):
+def test_carry_dnl_of_heavy_group():
+    # group 7 is 0.6 LSB heavy, so only the major carry shows it
+    weights = np.array([2.0 ** bit for bit in range(8)])
+    weights[7] += 0.6
+    codes = np.arange(256)
+    current = 0.1 * UA + 1.5 * UA * sum(((codes >> bit) & 1) * weights[bit] for bit in range(8))
+    lsb, steps = measure.carry_dnl({code: current[code] for code in measure.CARRY_CODES})
+    endpoint = 255.6 / 255
+    assert lsb == pytest.approx(1.5 * UA * endpoint)
+    assert steps[7] == pytest.approx(1.6 / endpoint - 1)
+    assert np.allclose(steps[:7], 1 / endpoint - 1)
+
+
+def test_carry_method_error_of_glitch_and_bow():
+    # a glitch off the carry codes is missed by 0.5 LSB; the bow's DNL moves by 2 * bow * 254
+    assert measure.carry_method_error_lsb(glitched_dac(glitch=0.5, at=37)) == pytest.approx(0.5)
+    assert measure.carry_method_error_lsb(bowed_dac(bow=1e-4)) == pytest.approx(0.0508)
+
+
+@pytest.mark.parametrize("codes", [measure.CARRY_CODES[:-1], measure.CARRY_CODES[:-1] + (254,)])
+def test_pick_codes_rejects_wrong_codes(codes):
     code = np.array(codes, dtype=float)
     with pytest.raises(MeasurementError):
-        measure.group_currents(code, np.ones_like(code))
+        measure.pick_codes(code, np.ones_like(code), measure.CARRY_CODES)
