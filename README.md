@@ -62,7 +62,34 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet), taken from the spec table of one `.ci/run` on a clean clone of commit bb4b5de (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc moved where a row says so.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| DNL, both phases, 30 mismatch samples a corner | at most 0.8 LSB | 0.441 LSB | ss_cold, sample 13 |
+| Full-scale current, both phases | 380 to 420 uA | 402.8 uA | ff_hot |
+| Output flatness over vcc/2 +- 1.05 V | at most 1 % | 0.233 % | ff_hot, vcc 4.5 V |
+| Settling at the four phase edges | at most 1 us | 0.040 us | ss_cold, vcc 4.5 V |
+| Charge imbalance at 120 uA, 10 mismatch samples a corner | at most 3 % | 1.71 % | ff_hot, sample 6 |
+| Standby current at code 0 | at most 40 uA | 8.25 uA | tt |
+| Whole channel with sequencer, charge error per phase, tt | at most 3 % | 0.135 % | tt |
+| Whole channel with sequencer, charge error per phase | at most 6 % | 0.492 % | ff_hot |
+| Peak electrode current at power-up, either order | at most 4 uA | 0.40 uA | ss_cold, vcc 4.5 V |
+| Sequencer bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
+| INL (stretch) | at most 1 LSB | 0.059 LSB | tt |
+| Node D margin over the array drains in standby (own row) | at least 0.2 V | 0.271 V | ss_cold |
+| vbn at power-up with iref on (own row) | at most 1.95 V | 1.07 V | ss_cold, vcc 5.5 V |
+| Settling after a code step made with start (own row) | at most 1 us | 0.042 us | ss_cold |
+| Carry-code DNL against a full sweep (own row) | at most 0.1 LSB | 0.004 LSB | tt |
+| Blocking-capacitor drift in a pulse train (own row) | at most 0.2 mV | 0.102 mV | ss_cold |
+| Model against transistors | at most 1 % | not measured | model not written |
+| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | flow not run |
+
+In the whole-channel run at tt the supply currents were 399.7 uA from vdd and 8.3 uA from vcc in standby at code 255, 8.2 uA from vcc in the cathodic phase, and 809 uA from vcc in the anodic phase (mirror input and output).
+
+![One pulse of the whole channel at tt](doc/pulse.png)
+
+The plot is drawn by scripts/plot_pulse.py from the channel bench's data of the same run.
 
 ## Sign-off
 
@@ -79,4 +106,21 @@ On a fresh machine, with ngspice, Icarus Verilog and signoff installed, two comm
 
 CI (.ci/run) installs the system and Python packages and runs `make test`.
 
-BENCH_TIMES
+## Bench run times
+
+Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. The whole configuration took 329 s of wall time, faults included.
+
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| dnl | 91 | 4 to 11 |
+| charge_balance | 30 | 5 to 9 |
+| settling | 6 | 11 to 13 |
+| startup | 6 | 8 |
+| full_scale | 3 | 1 to 2 |
+| compliance | 3 | 19 to 62 |
+| channel | 3 | 23 to 25 |
+| code_step | 3 | 19 to 20 |
+| pulse_train | 3 | 27 to 29 |
+| standby | 1 | 7 |
+| dnl_full | 1 | 122 |
+
