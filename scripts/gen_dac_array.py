@@ -2,7 +2,7 @@
 """Write cells/dac_array.spice: 255 binary-weighted unit cells plus 8 reference units."""
 import sys
 
-UNIT = "sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98"
+UNIT = "sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 9.6 um2 for 0.85 % sigma"
 GROUP_WIRE_FF = 30
 REF_WIRE_FF = 30
 GATE_WIRE_FF = 100
