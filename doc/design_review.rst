@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work by reading it against the specification. Each
 finding below came with a worked failing case. The plan was changed as listed and no limit was
 eased. A second reading of the revised plan gave cases 11 to 14, which were each checked with
-the shortest simulation that shows them (one bench at tt).
+the shortest simulation that shows them (one bench at tt, with the fix taken out of a scratch
+copy). Figures without a named run come from the CI run of commit bb4b5de, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,7 @@ the shortest simulation that shows them (one bench at tt).
    * - 4
      - The iref pin sat on vcn, above vdd, so a reference fed from vdd saturates.
      - medium
-     - iref enters the reference leg's low-voltage cascode diode; the pin is vbn (0.82 to 0.88 V).
+     - iref enters the reference leg's low-voltage cascode diode, so the pin is vbn.
      - full_scale row with the bench's iref source
    * - 5
      - Settling to 1 % of the final value cannot be measured after the phase-end edges, whose
@@ -93,7 +94,8 @@ the shortest simulation that shows them (one bench at tt).
      - pulse_train_drift row: eight pulses at 250 pulses/s with the anodic phase 1.5 % short drift
        0.07 mV in the last period at tt, against 0.79 mV with the switch removed
    * - 13
-     - Width and gap read live during a pulse give unequal phases.
+     - Width and gap read live during a pulse give unequal phases. A scratch copy of the RTL that
+       counted against the live width pin gave 2228 mismatches in the Icarus bench.
      - medium
      - The sequencer latches width and gap when it accepts start, and both phases use the
        latched width.
