@@ -10,7 +10,7 @@ XM3 mi vcp x1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 ad=116 as=116 pd=800.
 XM4 out vcp x2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ Vdsat about 0.2 V at 400 uA
 
 * pull-up holds the mirror gate at vcc while pu_g is low
-XMU mi pu_g vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls 6 pF of gate to vcc in ns
+XMU mi pu_g vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores the mirror gate, about 6 pF estimated
 
 * estimated wire loads
 CWI mi vcc 100f

@@ -29,26 +29,26 @@ XND2 ndm ndm vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98
 XPC vcp vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, Vsg about 1.55 V at 1.6 uA
 
 * decoupling (MIM, 1.8 pF per 30x30 um plate)
-XCB1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCB10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCN1 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCN2 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCN3 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCN4 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD1 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD2 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD3 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD4 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCP1 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCP2 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCB1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCB10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks
+XCN1 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vcn against node-D kicks
+XCN2 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vcn against node-D kicks
+XCN3 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vcn against node-D kicks
+XCN4 vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vcn against node-D kicks
+XCD1 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum against node-D kicks
+XCD2 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum against node-D kicks
+XCD3 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum against node-D kicks
+XCD4 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum against node-D kicks
+XCP1 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 plates, 3.6 pF from vcp to vcc
+XCP2 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 plates, 3.6 pF from vcp to vcc
 
 * estimated wire loads
 CWB vbn vss 200f

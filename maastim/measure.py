@@ -130,12 +130,17 @@ def phase_edges(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> Edges:
 
 # DAC linearity
 
-def order_by_code(code: np.ndarray, *columns: np.ndarray) -> list[np.ndarray]:
-    """Reorder columns by DAC code, which must hold each code 0..255 exactly once."""
+def integer_codes(code: np.ndarray) -> np.ndarray:
+    """A code column as integers; every value must be a whole number."""
     rounded = np.round(code)
     if np.any(np.abs(code - rounded) > 1e-6):
         raise MeasurementError("code column holds a value that is not an integer")
-    rounded = rounded.astype(int)
+    return rounded.astype(int)
+
+
+def order_by_code(code: np.ndarray, *columns: np.ndarray) -> list[np.ndarray]:
+    """Reorder columns by DAC code, which must hold each code 0..255 exactly once."""
+    rounded = integer_codes(code)
     if np.any((rounded < 0) | (rounded >= CODES)):
         raise MeasurementError(f"code column holds a value outside 0..{CODES - 1}")
     counts = np.bincount(rounded, minlength=CODES)
@@ -182,10 +187,8 @@ CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
 
 def pick_codes(code: np.ndarray, current: np.ndarray, wanted: tuple[int, ...]) -> dict[int, float]:
     """Current by code, where the code column must hold exactly the wanted codes."""
-    rounded = np.round(code)
-    if np.any(np.abs(code - rounded) > 1e-6):
-        raise MeasurementError("code column holds a value that is not an integer")
-    found = sorted(rounded.astype(int).tolist())
+    rounded = integer_codes(code)
+    found = sorted(rounded.tolist())
     if found != sorted(wanted):
         raise MeasurementError(f"expected codes {list(wanted)}, found {found}")
     return {int(key): float(value) for key, value in zip(rounded, current)}
