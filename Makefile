@@ -10,11 +10,12 @@ VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python3
 SEQUENCER_SOURCES = rtl/phase_sequencer.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS_JOBS ?= 4
 
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells venv test pytest signoff pulse clean
+.PHONY: all rtl cells venv test pytest signoff pulse crossings clean
 
 all: rtl
 
@@ -61,6 +62,14 @@ signoff: rtl cells venv
 pulse: rtl cells venv
 	signoff sim signoff/maastim.toml channel --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/maastim.sim.channel/spec/channel/tt/channel.dat build/pulse.png
+
+# corner crossings, outside CI
+# The pipe into tee keeps make going on a failed row, because the failures are the record.
+crossings: rtl cells venv
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); \
+	signoff run -j $(CROSSINGS_JOBS) crossings/maastim_crossings.toml 2>&1 | tee $(BUILD)/crossings.log; \
+	echo "wall time of crossings/maastim_crossings.toml: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)
