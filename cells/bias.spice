@@ -3,11 +3,11 @@
 
 * unit-current copies, each cascoded with its gate at vdd so the copy drain sits near the array drains
 XC1 c1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit copy
-XKC1 p1 vdd c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode density
+XKC1 p1 vdd c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode density
 XC2 c2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit copy
-XKC2 p2 vdd c2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode density
+XKC2 p2 vdd c2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode density
 XC3 c3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit copy
-XKC3 vcp vdd c3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode density
+XKC3 vcp vdd c3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode density
 
 * PMOS diodes and 1:1 mirrors at vcc, long L for matching at 1.6 uA
 XP1 p1 p1 vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for matching
@@ -17,7 +17,7 @@ XP2M vdum p2 vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 
 * vcn stack: HV diode at the group cascodes' current density on an LV diode
 * at 32 times the unit density, which sets the array drains near 0.55 V
-XNC1 vcn vcn ncn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ group cascode density
+XNC1 vcn vcn ncn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ group cascode density
 XNC2 ncn ncn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ 32x unit density, about 0.55 V
 
 * vdum stack: HV diode at M_dum's full-scale density on a unit-sized diode,
@@ -25,8 +25,8 @@ XNC2 ncn ncn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.78 as=2.78 pd=19.78 
 XND1 vdum vdum ndm vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ M_dum density at 400 uA
 XND2 ndm ndm vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit size, about vbn
 
-* vcp: weak PMOS diode, its Vsg is the mirror cascode's Vsg at 400 uA plus about 0.4 V
-XPC vcp vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, Vsg about 1.55 V at 1.6 uA
+* vcp: weak PMOS diode, its Vsg is the mirror cascode's Vsg at 400 uA plus about 0.55 V
+XPC vcp vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, leaves the main pair about 0.55 V
 
 * decoupling (MIM, 1.8 pF per 30x30 um plate)
 XCB1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 10 plates, 18 pF on vbn against code kicks

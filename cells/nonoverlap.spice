@@ -1,9 +1,10 @@
 * break-before-make sequencing of the switch enables
-.subckt nonoverlap cat_en ano_en ret_en cat_o ano_o pu_o ret_o vdd vss
+.subckt nonoverlap cat_en ano_en ret_en cat_o ano_o pu_o park_o ret_o vdd vss
 
 * Each *_slow node discharges a gate capacitor through a long nfet. The inverter after it
 * therefore follows its input up about 14 ns late and down at once. Every switch waits
-* on such a stage from each switch it must not overlap.
+* on such a stage from each switch it must not overlap, and both steering switches wait
+* on exactly one such stage after their own request, so that they conduct equally long.
 
 * any phase requested
 xp_active_b1 active_b1 cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
@@ -43,12 +44,29 @@ xc_clear_slow vss clear_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=
 xp_clear clear clear_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_clear clear clear_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* cathodic request
+xp_cat_req_b1 cat_req_b cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
+xp_cat_req_b2 cat_req_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
+xp_cat_req_b3 cat_req_b ano_idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
+xn_cat_req_b1 cat_req_b cat_en cat_req_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+xn_cat_req_b2 cat_req_b1 clear cat_req_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+xn_cat_req_b3 cat_req_b2 ano_idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+xp_cat_req cat_req cat_req_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_cat_req cat_req cat_req_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* cathodic request held for a while, the twin of pu_ready
+xp_cat_ready_slow cat_ready_slow cat_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
+xn_cat_ready_slow cat_ready_slow cat_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: about 14 ns at tt
+xc_cat_ready_slow vss cat_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
+xp_cat_ready cat_ready cat_ready_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_cat_ready cat_ready cat_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * cathodic switch
 xp_cat_b1 cat_b cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_cat_b2 cat_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
+xp_cat_b2 cat_b cat_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
 xp_cat_b3 cat_b ano_idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
 xn_cat_b1 cat_b cat_en cat_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_cat_b2 cat_b1 clear cat_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+xn_cat_b2 cat_b1 cat_ready cat_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
 xn_cat_b3 cat_b2 ano_idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
 xp_cat_o cat_o cat_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_cat_o cat_o cat_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -60,21 +78,42 @@ xc_cat_idle_slow vss cat_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.
 xp_cat_idle cat_idle cat_idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_cat_idle cat_idle cat_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* pull-up release requested
-xp_pu_set_b1 pu_set_b ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_pu_set_b2 pu_set_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xn_pu_set_b1 pu_set_b ano_en pu_set_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_pu_set_b2 pu_set_b1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+* Anodic window latch, reset first. An anodic request sets it once the return and
+* cathodic switches are off. It holds while ano_en is high and for a half-length slow stage
+* (ano_held) after the anodic switch opens, so a late glitch on clear or cat_idle cannot cut the output in
+* mid-phase, and the fast first part of the mirror gate's relaxation still reaches the
+* electrode before the cut opens.
+* win_set_b = not (ano_en and clear and cat_idle, or win and (ano_en or ano_held))
+xp_win_set_b1 win_set_b1 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series with the parallel three
+xp_win_set_b2 win_set_b2 ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 3-high series stack
+xp_win_set_b3 win_set_b1 ano_held win_set_b2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 3-high series stack
+xp_win_set_b4 win_set_b ano_en win_set_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_win_set_b5 win_set_b clear win_set_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_win_set_b6 win_set_b cat_idle win_set_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xn_win_set_b1 win_set_b ano_en win_set_b3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_win_set_b2 win_set_b3 clear win_set_b4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_win_set_b3 win_set_b4 cat_idle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_win_set_b4 win_set_b win win_set_b5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the latch, 2-high stack
+xn_win_set_b5 win_set_b5 ano_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high stack
+xn_win_set_b6 win_set_b5 ano_held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high stack
 
-* pull-up released until ano_idle
-xp_pu_o1 pu_o pu_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_pu_o2 pu_o ano_idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xn_pu_o1 pu_o pu_set_b pu_o1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_pu_o2 pu_o1 ano_idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+* win = not (ret_en or cat_en or win_set_b)
+xp_win1 win1 ret_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xp_win2 win2 cat_en win1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xp_win3 win win_set_b win2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_win1 win ret_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xn_win2 win cat_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xn_win3 win win_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
 
-* pull-up released for a while
-xp_pu_ready_slow pu_ready_slow pu_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
-xn_pu_ready_slow pu_ready_slow pu_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: about 14 ns at tt
+* keep-alive sink enable and mirror release
+xp_park_o park_o win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_park_o park_o win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_pu_o pu_o park_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_pu_o pu_o park_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* window open for a while
+xp_pu_ready_slow pu_ready_slow win vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
+xn_pu_ready_slow pu_ready_slow win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: about 14 ns at tt
 xc_pu_ready_slow vss pu_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
 xp_pu_ready pu_ready pu_ready_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_pu_ready pu_ready pu_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -95,4 +134,9 @@ xn_ano_idle_slow ano_idle_slow ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 
 xc_ano_idle_slow vss ano_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
 xp_ano_idle ano_idle ano_idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_ano_idle ano_idle ano_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* anodic on, held about 7 ns after it opens (half the slow stage above)
+xp_ano_held ano_held ano_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
+xn_ano_held ano_held ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the long L: about 7 ns at tt
+xc_ano_held vss ano_held vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
 .ends

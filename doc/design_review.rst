@@ -28,7 +28,7 @@ copy). Figures without a named run come from the CI run of commit bb4b5de, on th
      - Power-up with vcc first leaves the cross-coupled shifters in any state, which can connect
        the electrode to the unpowered vdd (about 0.65 mA).
      - high
-     - supply_guard holds every shifter low, and so the mirror pull-up on, until vdd is valid.
+     - supply_guard holds every shifter low, and so the mirror output cut open, until vdd is valid.
      - startup row, both orders, both vcc extremes
    * - 3
      - A pfet_01v8 dummy load drops 1.1 V at 400 uA at ss_cold, so node D falls below the

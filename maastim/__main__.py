@@ -15,6 +15,7 @@ BENCHES = {
     "compliance": benches.compliance,
     "settling": benches.settling,
     "charge_balance": benches.charge_balance,
+    "charge_left": benches.charge_left,
     "channel": benches.channel,
     "startup": benches.startup,
     "standby": benches.standby,
@@ -41,6 +42,11 @@ def build_parser() -> argparse.ArgumentParser:
             command.add_argument(
                 "--width-us", type=float, required=True, help="phase width in us"
             )
+        if name == "charge_left":
+            command.add_argument(
+                "--capacitance-uf", type=float, required=True,
+                help="blocking capacitor of the bench in uF",
+            )
     return parser
 
 
@@ -59,6 +65,8 @@ def main(argv: list[str] | None = None) -> int:
         folder = run_folder(args.dir)
         if args.bench == "channel":
             figures = benches.channel(folder, args.code, args.width_us)
+        elif args.bench == "charge_left":
+            figures = benches.charge_left(folder, args.capacitance_uf)
         else:
             figures = BENCHES[args.bench](folder)
         # Check every figure before printing any, because a non-finite one means bad data

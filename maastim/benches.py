@@ -12,6 +12,7 @@ Figures = list[tuple[str, float]]
 
 UA = 1e6
 NC = 1e9
+PC = 1e12
 
 
 def _linearity_figures(cat, ano) -> Figures:
@@ -85,6 +86,12 @@ def charge_balance(folder: Path) -> Figures:
         ("q_cat_nc", cathodic * NC),
         ("q_ano_nc", anodic * NC),
     ]
+
+
+def charge_left(folder: Path, capacitance_uf: float) -> Figures:
+    table = read_table(folder / "charge_left.dat", ["time", "vcap", "ren"])
+    left = measure.charge_left(table["time"], table["vcap"], table["ren"], capacitance_uf * 1e-6)
+    return [("q_left_pc", abs(left) * PC), ("q_net_pc", left * PC)]
 
 
 def channel(folder: Path, code: int, width_us: float) -> Figures:

@@ -291,6 +291,41 @@ def phase_charges(time: np.ndarray, isense: np.ndarray, edges: Edges) -> tuple[f
     return cathodic, anodic
 
 
+def return_window(time: np.ndarray, enable: np.ndarray) -> tuple[float, float]:
+    """Instants at which the return switch enable falls (opens) and rises again (closes)."""
+    check_scale(time)
+    top = float(np.max(enable))
+    if top <= 0:
+        raise MeasurementError("return enable never goes above 0 V")
+    found = crossings(time, enable, top / 2)
+    if [rising for _, rising in found] != [False, True]:
+        seen = ", ".join(f"{'rise' if rising else 'fall'} at {t / US:.6g} us" for t, rising in found)
+        raise MeasurementError(
+            "expected the return enable to fall once and rise once, found " + (seen or "no edges")
+        )
+    return found[0][0], found[1][0]
+
+
+def charge_left(time: np.ndarray, vcap: np.ndarray, enable: np.ndarray, capacitance: float,
+                settle: float = 0.5 * US) -> float:
+    """Charge that one pulse leaves on the blocking capacitor, in C.
+
+    It is the change of the capacitor voltage from just before the return switch opens to
+    just after it closes again. Positive means the anodic phase delivered more charge.
+    """
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise MeasurementError(f"capacitance must be positive, got {capacitance!r} F")
+    opened, closed = return_window(time, enable)
+    before, after = opened - settle, closed + settle
+    if before < time[0] or after > time[-1]:
+        raise MeasurementError(
+            f"capacitor read at {before / US:.6g} us and {after / US:.6g} us, outside the data "
+            f"({time[0] / US:.6g} us to {time[-1] / US:.6g} us)"
+        )
+    levels = np.interp([before, after], time, vcap)
+    return float(capacitance * (levels[1] - levels[0]))
+
+
 def imbalance_pct(cathodic: float, anodic: float) -> float:
     return 100 * abs(anodic - cathodic) / cathodic
 

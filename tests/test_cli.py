@@ -16,6 +16,7 @@ from test_measure import (
     bowed_dac,
     channel_case,
     charge_case,
+    charge_left_case,
     commands,
     glitched_dac,
     make_grid,
@@ -219,6 +220,33 @@ def test_charge_balance_rejects_bad_data(tmp_path, fault):
         lines[-1] = lines[-1][:20]
     path.write_text("\n".join(lines) + "\n")
     assert_failed(run("charge_balance", tmp_path))
+
+
+@pytest.mark.parametrize("left", [2.5e-12, -4e-12])
+def test_charge_left(tmp_path, left):
+    time, vcap, enable = charge_left_case(left=left, capacitance=1e-6)
+    write_wrdata(tmp_path / "charge_left.dat", {"time": time, "vcap": vcap, "ren": enable})
+    check(run("charge_left", tmp_path, "--capacitance-uf", "1"),
+          [("q_left_pc", abs(left) * 1e12), ("q_net_pc", left * 1e12)], abs=1e-4)
+
+
+@pytest.mark.parametrize("fault", ["no_option", "text", "no_return_edge"])
+def test_charge_left_rejects_bad_data(tmp_path, fault):
+    time, vcap, enable = charge_left_case()
+    if fault == "no_return_edge":
+        enable = np.zeros_like(enable)
+    path = tmp_path / "charge_left.dat"
+    write_wrdata(path, {"time": time, "vcap": vcap, "ren": enable})
+    if fault == "text":
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    options = [] if fault == "no_option" else ["--capacitance-uf", "1"]
+    result = run("charge_left", tmp_path, *options)
+    if fault == "no_option":
+        assert result.returncode != 0 and result.stdout == ""
+    else:
+        assert_failed(result)
 
 
 # Whole channel

@@ -113,6 +113,15 @@ def charge_case(cathodic=120 * UA, anodic=123 * UA, stop=300 * US):
     return time, isense, cat, ano, q_cat, q_ano
 
 
+def charge_left_case(left=2e-12, capacitance=1e-6, stop=30 * US):
+    """Capacitor voltage over one 400 uA pulse that leaves `left` coulombs, with the return enable."""
+    time = make_grid(0, stop, 20e-9)
+    ramp_cat = np.clip((time - 5 * US) / (10 * US), 0, 1) - np.clip((time - 17 * US) / (10 * US), 0, 1)
+    vcap = -4e-9 / capacitance * ramp_cat + left / capacitance * np.clip((time - 17 * US) / (10 * US), 0, 1)
+    enable = gate(time, -1.0, 2 * US, 1.8) + gate(time, 28 * US, 1.0, 1.8)
+    return time, vcap, enable
+
+
 SUPPLY_LEVELS = {
     "idd": {"standby": 10 * UA, "cat": 55 * UA, "gap": 21 * UA, "ano": 60 * UA},
     "icc": {"standby": 4 * UA, "cat": 410 * UA, "gap": 7 * UA, "ano": 395 * UA},
@@ -417,6 +426,31 @@ def test_supply_windows_reject_short_standby():
     edges = measure.phase_edges(time, cat, ano)
     with pytest.raises(MeasurementError, match="standby"):
         measure.supply_windows(time, edges)
+
+
+@pytest.mark.parametrize("left", [3e-12, -1.5e-12, 0.0])
+def test_charge_left_reads_capacitor_around_return_window(left):
+    time, vcap, enable = charge_left_case(left=left)
+    assert measure.return_window(time, enable) == pytest.approx((2 * US, 28 * US))
+    assert measure.charge_left(time, vcap, enable, 1e-6) == pytest.approx(left, abs=1e-16)
+
+
+def test_charge_left_scales_with_capacitance():
+    time, vcap, enable = charge_left_case(left=2e-12, capacitance=2.2e-6)
+    assert measure.charge_left(time, vcap, enable, 2.2e-6) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_charge_left_rejects_bad_input():
+    time, vcap, enable = charge_left_case()
+    with pytest.raises(MeasurementError, match="capacitance"):
+        measure.charge_left(time, vcap, enable, 0.0)
+    with pytest.raises(MeasurementError, match="once"):
+        measure.charge_left(time, vcap, 1.8 - enable, 1e-6)
+    with pytest.raises(MeasurementError, match="above 0 V"):
+        measure.charge_left(time, vcap, np.zeros_like(enable), 1e-6)
+    short = time <= 28.2 * US
+    with pytest.raises(MeasurementError, match="outside the data"):
+        measure.charge_left(time[short], vcap[short], enable[short], 1e-6)
 
 
 # Standby

@@ -39,3 +39,16 @@ The first return switch (nfet_g5v0d10v5, W/L 0.5/6) measured 116 kohm at tt with
 In the first whole CI run the code_step bench gave 1.00 us at the anodic phase-end edge at every corner, and 8.3 uA flowed through the sense resistor in standby in both d_cosim benches. The sequencer's outputs are undefined at the operating point, so the return switch was open there and the blocking capacitor took a DC voltage of about 0.1 V. Once the switch closed at the end of the tail cycle, the capacitor discharged through it with a 12.5 ms time constant, inside the last settling window and partly inside the anodic charge window (about 0.2 % of the anodic charge).
 
 Fix in the benches: both start the capacitor empty with `.ic`, as after a long rest. code_step then gives 0.036 us and channel -0.02 % and +0.14 % at tt.
+
+## Anodic phase short by a fixed charge
+
+The charge_left bench (one pulse, 10 us phases, 2 us gap, 1 uF blocking capacitor, return switch open for the pulse, nominal devices) left -3.05 pC at code 1, -2.66 pC at code 16, -1.44 pC at code 77 and -1.11 pC at code 255 at tt (negative is an anodic shortfall). Between pulses the mirror pull-up held the mirror gate at vcc, so each anodic phase began by pulling it down by a Vsg with DAC current that never reached the electrode. The anodic switch also waited on the slow pu_ready stage that the cathodic switch did not, so it conducted about 14 to 25 ns less. The figures below are from `signoff sim signoff/maastim.toml charge_left` at the named corners, on the schematic, in the order the changes were made.
+
+1. The pull-up was replaced by a cut in the output branch (XSO under the output cascode, with an always-on copy XSI in the input branch), and a keep-alive sink holds the mirror on its own diode between anodic windows. nonoverlap gained a matching slow stage in the cathodic path and an anodic window latch that drives the cut and the keep-alive. The fixed shortfall was gone, but tt gave +1.26, +2.22, +4.85 and +9.56 pC, an anodic surplus growing with the code.
+2. The main mirror pair had only 0.38 to 0.41 V across it (near triode), which gave the anodic side 0.18 % more gain. The vcp diode was made weaker (W 1 to 0.42 um) and the mirror cascodes W/L 800/1, which left 0.55 V across the pair. tt gave +1.21, +1.55, +2.81 and +6.80 pC.
+3. Node D sat near 1.5 V in the cathodic phase and near 3.4 V in the anodic one (vcc 5 V), and with L 0.5 group cascodes the array current rose 0.46 uA over that step. The group cascodes and their bias replicas went to L 1 at the same current density. tt gave +1.38, +1.67, +2.63 and +3.90 pC. The first whole run of the configuration then failed settling at the fourth edge at every corner (2.02 us) and gave 16.1 pC at ff_hot, code 255. The window latch held the cut closed until ret_en rose, so the output cascode's source discharged into the electrode (a 30 uA spike) when the return switch closed, 2 us after the anodic edge.
+4. The window now closes with ano_en. Settling went back to 0.033 us at tt. tt gave 0.93, 0.77, 1.43 and 2.42 pC and ss_cold stayed under 0.8 pC, but ff_hot gave up to 14.6 pC. At ff and 70 C the array current rises once node D passes about 3.3 V (401.1 uA at 3.98 V against 399.8 uA at 2.7 V in a DC sweep), and the anodic phase held node D a Vsg below vcc.
+5. An NMOS cascode XMK with its gate at vcp now sits in the mirror input, which holds node D near vcp - Vgs (about mid-rail) in the anodic phase. Both phases then see about the same node D. tt gave 0.35, 0.77, 0.65 and 0.41 pC, ff_hot at most 0.76 pC, and ss_cold 0.60, 1.03, 1.05 and 1.13 pC.
+6. The keep-alive went from about 0.5 to 3.1 uA (two unit widths), which raised the low codes by about 0.3 pC and left ss_cold code 255 at 1.13 pC. Holding the window for the full slow stage (about 14 ns) after the anodic switch opens returned too much of the mirror gate's charge (ff_hot code 255 at 1.17 pC). A half-length stage (ano_held, about 7 ns) met the row at all three corners, worst 0.96 pC at ff_hot, code 255.
+
+Cascodes of L 2 in the mirror and a still weaker vcp diode were tried during step 3 and not kept (no better at code 255, worse at codes 1 and 16). The row has little margin at ff_hot and full scale, because the corner spread of the mirror gate's step at full scale is about 1.8 pC and the window tail can only centre it.
