@@ -3,9 +3,6 @@
 import sys
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 9.6 um2 for 0.85 % sigma"
-GROUP_WIRE_FF = 30
-REF_WIRE_FF = 30
-GATE_WIRE_FF = 100
 
 
 def main(path):
@@ -25,12 +22,6 @@ def main(path):
     lines.append("* reference units, matched to the array")
     for index in range(8):
         lines.append(f"XUR_{index} dref vbn vss vss {UNIT}")
-    lines.append("")
-    lines.append("* estimated wire loads, dropped once the array is extracted")
-    for group in range(8):
-        lines.append(f"CW{group} d{group} vss {GROUP_WIRE_FF}f")
-    lines.append(f"CWR dref vss {REF_WIRE_FF}f")
-    lines.append(f"CWG vbn vss {GATE_WIRE_FF}f")
     lines.append(".ends dac_array")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
