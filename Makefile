@@ -14,7 +14,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells venv test pytest signoff pulse clean
+.PHONY: all rtl cells layout venv test pytest signoff pulse clean
 
 all: rtl
 
@@ -33,6 +33,19 @@ cells: cells/dac_array.spice
 cells/dac_array.spice: scripts/gen_dac_array.py
 	$(SYSTEM_PYTHON) scripts/gen_dac_array.py $@
 
+# drawn array, GDS and placement table
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BUILD = $(BUILD)/layout
+
+layout: $(LAYOUT_BUILD)/dac_array.gds
+
+$(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(LAYOUT_BUILD).log 2>&1 \
+	  || { tail -20 $(LAYOUT_BUILD).log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD).log; echo "magic wrote no $@"; exit 1; }
+
 # Python for the measurements, tests and plots
 venv: $(VENV)/.done
 
@@ -47,7 +60,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl cells venv
+signoff: rtl cells layout venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
