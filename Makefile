@@ -14,7 +14,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells layout venv test pytest signoff pulse clean
+.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse clean
 
 all: rtl
 
@@ -45,6 +45,12 @@ $(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(LAYOUT_BUILD).log 2>&1 \
 	  || { tail -20 $(LAYOUT_BUILD).log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT_BUILD).log; echo "magic wrote no $@"; exit 1; }
+
+# picture of the array for the docs (committed), needs the klayout Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_BUILD)/dac_array.gds $(LAYOUT_BUILD)/dac_array_placement.txt doc/dac_array_layout.png
 
 # Python for the measurements, tests and plots
 venv: $(VENV)/.done

@@ -108,7 +108,7 @@ foreach group $groups {
 }
 
 set table [open $out/dac_array_placement.txt w]
-puts $table "# row column kind, row 0 at the bottom, ring included"
+puts $table "# row column kind x_um y_um, row 0 at the bottom, ring included"
 for {set i 0} {$i < $full_rows} {incr i} {
     for {set j 0} {$j < $full_cols} {incr j} {
         set r [expr {$i - 1}]
@@ -118,7 +118,7 @@ for {set i 0} {$i < $full_rows} {incr i} {
         } else {
             set kind($i,$j) dummy
         }
-        puts $table "$i $j $kind($i,$j)"
+        puts $table "$i $j $kind($i,$j) $column_x($j) $row_y($i)"
     }
 }
 close $table
