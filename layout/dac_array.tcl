@@ -24,23 +24,30 @@ set cols 9
 set full_rows [expr {$rows + 2}]
 set full_cols [expr {$cols + 2}]
 set row_pitch 2.6
-set drain_gap 0.8
-set source_gap 2.0
+set column_gap 2.0
 set tap_width 0.6
 
-# Columns alternate so that two drains face each other across a narrow gap and two
-# sources face a substrate tap with its vss line across a wide one.
-set x 0.0
+# Every gap between columns holds a substrate tap with its vss line, so the column
+# pitch is uniform and the array is point-symmetric in um, not only in rows and
+# columns.
 for {set j 0} {$j < $full_cols} {incr j} {
-    set column_x($j) $x
-    set x [expr {$x + 2 * $half_width + ($j % 2 == 0 ? $drain_gap : $source_gap)}]
+    set column_x($j) [expr {$j * (2 * $half_width + $column_gap)}]
 }
 for {set i 0} {$i < $full_rows} {incr i} {
     set row_y($i) [expr {$i * $row_pitch}]
 }
 
-proc drain_side {j} {
-    return [expr {$j % 2 == 0 ? 1 : -1}]
+# Drains face right in the right half and left in the left half (the centre column
+# splits by row), so the two units of every pair carry their current in opposite
+# directions and each group but the lone centre unit of group 0 holds as many of one
+# orientation as of the other.
+proc drain_side {i j} {
+    global full_rows full_cols
+    set offset [expr {$j - $full_cols / 2}]
+    if {$offset == 0} {
+        set offset [expr {$i - $full_rows / 2}]
+    }
+    return [expr {$offset < 0 ? -1 : 1}]
 }
 
 # placement table
@@ -173,8 +180,8 @@ foreach net $nets {
     set track($net) [expr {$first_track + [lsearch $nets $net] * $track_pitch}]
 }
 
-# vss taps: a ring around the array and a line in every source gap
-set tap_offset [expr {$half_width + $source_gap / 2}]
+# vss taps: a ring around the array and a line in every gap
+set tap_offset [expr {$half_width + $column_gap / 2}]
 set ring_left [expr {$column_x(0) - $tap_offset}]
 set ring_right [expr {$column_x([expr {$full_cols - 1}]) + $tap_offset}]
 set ring_bottom [expr {$row_y(0) - $half_height - 0.7}]
@@ -183,7 +190,7 @@ tap_line $ring_left $ring_bottom $ring_right $ring_bottom
 tap_line $ring_left $ring_top $ring_right $ring_top
 tap_line $ring_left $ring_bottom $ring_left $ring_top
 tap_line $ring_right $ring_bottom $ring_right $ring_top
-for {set j 1} {$j < $full_cols - 1} {incr j 2} {
+for {set j 0} {$j < $full_cols - 1} {incr j} {
     set tap_x [expr {$column_x($j) + $tap_offset}]
     tap_line $tap_x $ring_bottom $tap_x $ring_top
 }
@@ -193,7 +200,7 @@ for {set i 0} {$i < $full_rows} {incr i} {
     for {set j 0} {$j < $full_cols} {incr j} {
         set x $column_x($j)
         set y $row_y($i)
-        set side [drain_side $j]
+        set side [drain_side $i $j]
         set source_x [expr {$x - $side * $strip_inner}]
         set tap_x [expr {$x - $side * $tap_offset}]
         rect m1 [expr {min($source_x, $tap_x)}] [expr {$y - 0.16}] [expr {max($source_x, $tap_x)}] [expr {$y + 0.16}]
