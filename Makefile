@@ -77,7 +77,7 @@ signoff: rtl cells layout venv
 	exit $$status
 
 # the main job: one pulse of the whole channel at typical, with its plot
-pulse: rtl cells venv
+pulse: rtl cells layout venv
 	signoff sim signoff/maastim.toml channel --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/maastim.sim.channel/spec/channel/tt/channel.dat build/pulse.png
 
