@@ -15,7 +15,7 @@ CROSSINGS_JOBS ?= 4
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells venv test pytest signoff pulse crossings clean
+.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse crossings clean
 
 all: rtl
 
@@ -34,6 +34,25 @@ cells: cells/dac_array.spice
 cells/dac_array.spice: scripts/gen_dac_array.py
 	$(SYSTEM_PYTHON) scripts/gen_dac_array.py $@
 
+# drawn array, GDS and placement table
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BUILD = $(BUILD)/layout
+
+layout: $(LAYOUT_BUILD)/dac_array.gds
+
+$(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(LAYOUT_BUILD).log 2>&1 \
+	  || { tail -20 $(LAYOUT_BUILD).log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD).log; echo "magic wrote no $@"; exit 1; }
+
+# picture of the array for the docs (committed), needs the klayout Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_BUILD)/dac_array.gds $(LAYOUT_BUILD)/dac_array_placement.txt doc/dac_array_layout.png
+
 # Python for the measurements, tests and plots
 venv: $(VENV)/.done
 
@@ -48,7 +67,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl cells venv
+signoff: rtl cells layout venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -59,13 +78,13 @@ signoff: rtl cells venv
 	exit $$status
 
 # the main job: one pulse of the whole channel at typical, with its plot
-pulse: rtl cells venv
+pulse: rtl cells layout venv
 	signoff sim signoff/maastim.toml channel --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/maastim.sim.channel/spec/channel/tt/channel.dat build/pulse.png
 
 # corner crossings, outside CI
 # The pipe into tee keeps make going on a failed row, because the failures are the record.
-crossings: rtl cells venv
+crossings: rtl cells layout venv
 	@mkdir -p $(BUILD)
 	@start=$$(date +%s); \
 	signoff run -j $(CROSSINGS_JOBS) crossings/maastim_crossings.toml 2>&1 | tee $(BUILD)/crossings.log; \
