@@ -58,6 +58,9 @@ rtissue eb ret 2.5k
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
 
 .option method=gear
+* One pC is 1 uV on the 1 uF capacitor, below what the default reltol resolves on nodes
+* near 2.5 V (the figure moved by 0.7 pC between runs). At 1e-4 it holds within 0.01 pC.
+.option reltol=1e-4
 .control
 save es eb ret_en
 tran 20n $&stop_time

@@ -79,10 +79,10 @@ xp_cat_idle cat_idle cat_idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xn_cat_idle cat_idle cat_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Anodic window latch, reset first. An anodic request sets it once the return and
-* cathodic switches are off. It holds while ano_en is high and for a half-length slow stage
-* (ano_held) after the anodic switch opens, so a late glitch on clear or cat_idle cannot cut the output in
-* mid-phase, and the fast first part of the mirror gate's relaxation still reaches the
-* electrode before the cut opens.
+* cathodic switches are off. It holds while ano_en is high and for a short slow stage
+* (ano_held, about 2 ns) after the anodic switch opens, so a late glitch on clear or
+* cat_idle cannot cut the output in mid-phase, and the fastest part of the mirror gate's
+* relaxation still reaches the electrode before the cut opens.
 * win_set_b = not (ano_en and clear and cat_idle, or win and (ano_en or ano_held))
 xp_win_set_b1 win_set_b1 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series with the parallel three
 xp_win_set_b2 win_set_b2 ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 3-high series stack
@@ -135,8 +135,8 @@ xc_ano_idle_slow vss ano_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.
 xp_ano_idle ano_idle ano_idle_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_ano_idle ano_idle ano_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* anodic on, held about 7 ns after it opens (half the slow stage above)
+* anodic on, held about 2 ns after it opens (a short slow stage)
 xp_ano_held ano_held ano_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
-xn_ano_held ano_held ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the long L: about 7 ns at tt
+xn_ano_held ano_held ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: about 2 ns at tt, which centres charge_left over the corners
 xc_ano_held vss ano_held vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
 .ends

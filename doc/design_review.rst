@@ -7,6 +7,10 @@ eased. A second reading of the revised plan gave cases 11 to 14, which were each
 the shortest simulation that shows them (one bench at tt, with the fix taken out of a scratch
 copy). Figures without a named run come from the CI run of commit bb4b5de, on the schematic.
 
+A review of the circuit as built gave cases 15 to 17. Cases 18 to 20 were found while mending
+15 and drawing the array, and cases from 21 on come from the corner crossings (see Corner
+crossings).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -107,3 +111,53 @@ copy). Figures without a named run come from the CI run of commit bb4b5de, on th
      - medium
      - The sequencer waits three cycles after accepting start before the cathodic phase.
      - code_step_settling row, whole channel with the code stepped at start
+   * - 15
+     - The anodic phase delivers a fixed charge less than the cathodic one. The mirror gate
+       rested at vcc, so the DAC current first pulled it down by a Vsg, and the anodic switch
+       waited on one more slow nonoverlap stage. The charge_left bench (10 us phases, 2 us gap)
+       left -3.05 pC at code 1 and -1.11 pC at code 255 at tt.
+     - medium
+     - The mirror output branch is cut outside the anodic window, and a 3 uA keep-alive sink
+       parks the mirror gate near its operating point. Both steering switches wait on one slow
+       stage. The window closes about 2 ns after the anodic switch opens. The six steps and their
+       figures are in the design failure notes (Anodic phase short by a fixed charge).
+     - charge_left row (at most 1 pC) at codes 1, 16, 77 and 255, every corner, nominal devices
+   * - 16
+     - With the electrode pin held at 0 V during a cathodic phase (pin shorted to ground),
+       M_dum turns fully on and the dummy path sources current from vdd out of the pin.
+     - low
+     - Not limited. A fixed limiter in the dummy path costs node-D margin, which the
+       standby_node_d_margin row holds at 0.257 V against 0.2 V. The README states the limit
+       and its figure as a known limitation.
+     - pin_short bench (no row), which prints the current out of the pin (README, Known
+       limitation)
+   * - 17
+     - The planted mirror-width fault moves the model and the transistors together, so
+       model_agreement still passes.
+     - low
+     - Open: the model is not written yet (signoff/pending lists it).
+     - the model's own full-scale row and a second mirror_width fault entry, when the model lands
+   * - 18
+     - The first mended window latch held the output cut closed until ret_en rose. When the
+       return switch then closed, 2 us after the anodic edge, the output cascode's source
+       discharged into the electrode (a 30 uA spike), and the fourth settling edge read 2.02 us
+       at every corner.
+     - high
+     - The window closes with the anodic request, held about 2 ns by its own short slow stage.
+     - settling row (fourth edge), code_step_settling row
+   * - 19
+     - At ff and 70 C the array current rises once node D passes about 3.3 V (401.1 uA at
+       3.98 V against 399.8 uA at 2.7 V, DC sweep), and the anodic phase held node D a Vsg below
+       vcc. The anodic phase delivered 0.4 % more than the cathodic one, 14.6 pC at code 255.
+     - medium
+     - An NMOS cascode with its gate at vcp in the mirror input holds node D near mid-rail in
+       the anodic phase, as the electrode holds it in the cathodic phase.
+     - charge_left row at ff_hot
+   * - 20
+     - One array unit wired to the wrong group bus changes group 6 by 1.6 % and group 7 by
+       0.8 %, which no transistor row catches reliably.
+     - medium
+     - The array is drawn from a placement table that the script computes, and LVS compares
+       each group's merged width.
+     - group_bus fault in the dac_array configuration (lvs fails with it)
+

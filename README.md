@@ -34,7 +34,7 @@ maastim is one biphasic current-stimulator channel for an implantable vestibular
 | steer | cells/steer.spice | M_dum with its gate at vdum, M_cat and M_ano switched 0/vcc, pfet_01v8_lvt dummy load, and a cascode at vcp on the mirror input that holds node D near mid-rail in the anodic phase |
 | anodic_mirror | cells/anodic_mirror.spice | low-voltage cascoded 1:1 pfet_g5v0d10v5 mirror, with a switch that cuts its output branch outside the anodic window and a 3 uA keep-alive sink that parks its gate near the operating point |
 | return_switch | cells/return_switch.spice | about 10 kohm from elec to ret in standby only, so no charge builds up on the blocking capacitor |
-| nonoverlap | cells/nonoverlap.spice | keeps cat and ano exclusive, gives both steering switches the same delay, opens the anodic window (output cut closed, keep-alive off) before M_ano and closes it about 7 ns after, keeps the return switch off around every phase |
+| nonoverlap | cells/nonoverlap.spice | keeps cat and ano exclusive, gives both steering switches the same delay, opens the anodic window (output cut closed, keep-alive off) before M_ano and closes it about 2 ns after, keeps the return switch off around every phase |
 | level_shifter | cells/level_shifter.spice | 0/vdd to 0/vcc, four instances, forced low by hold |
 | supply_guard | cells/supply_guard.spice | holds every shifter low until vdd is valid |
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, cathodic, gap, anodic and tail from latched width and gap |

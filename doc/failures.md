@@ -49,6 +49,16 @@ The charge_left bench (one pulse, 10 us phases, 2 us gap, 1 uF blocking capacito
 3. Node D sat near 1.5 V in the cathodic phase and near 3.4 V in the anodic one (vcc 5 V), and with L 0.5 group cascodes the array current rose 0.46 uA over that step. The group cascodes and their bias replicas went to L 1 at the same current density. tt gave +1.38, +1.67, +2.63 and +3.90 pC. The first whole run of the configuration then failed settling at the fourth edge at every corner (2.02 us) and gave 16.1 pC at ff_hot, code 255. The window latch held the cut closed until ret_en rose, so the output cascode's source discharged into the electrode (a 30 uA spike) when the return switch closed, 2 us after the anodic edge.
 4. The window now closes with ano_en. Settling went back to 0.033 us at tt. tt gave 0.93, 0.77, 1.43 and 2.42 pC and ss_cold stayed under 0.8 pC, but ff_hot gave up to 14.6 pC. At ff and 70 C the array current rises once node D passes about 3.3 V (401.1 uA at 3.98 V against 399.8 uA at 2.7 V in a DC sweep), and the anodic phase held node D a Vsg below vcc.
 5. An NMOS cascode XMK with its gate at vcp now sits in the mirror input, which holds node D near vcp - Vgs (about mid-rail) in the anodic phase. Both phases then see about the same node D. tt gave 0.35, 0.77, 0.65 and 0.41 pC, ff_hot at most 0.76 pC, and ss_cold 0.60, 1.03, 1.05 and 1.13 pC.
-6. The keep-alive went from about 0.5 to 3.1 uA (two unit widths), which raised the low codes by about 0.3 pC and left ss_cold code 255 at 1.13 pC. Holding the window for the full slow stage (about 14 ns) after the anodic switch opens returned too much of the mirror gate's charge (ff_hot code 255 at 1.17 pC). A half-length stage (ano_held, about 7 ns) met the row at all three corners, worst 0.96 pC at ff_hot, code 255.
+6. The keep-alive went from about 0.5 to 3.1 uA (two unit widths), which raised the low codes by about 0.3 pC and left ss_cold code 255 at 1.13 pC. Holding the window for the full slow stage (about 14 ns) after the anodic switch opens returned too much of the mirror gate's charge (ff_hot code 255 at 1.17 pC). A half-length stage (ano_held, L 4.5) gave at most 0.96 pC at the three corners, but see the next note: those runs were at the simulator's default tolerance. With reltol 1e-4 in the bench the same circuit gave 1.29 pC at ff_hot, code 255, and a stage of L 1 (about 2 ns) gave at most 0.95 pC (ff_hot, code 255) and 0.70 pC at ss_cold.
 
-Cascodes of L 2 in the mirror and a still weaker vcp diode were tried during step 3 and not kept (no better at code 255, worse at codes 1 and 16). The row has little margin at ff_hot and full scale, because the corner spread of the mirror gate's step at full scale is about 1.8 pC and the window tail can only centre it.
+Cascodes of L 2 in the mirror and a still weaker vcp diode were tried during step 3 and not kept (no better at code 255, worse at codes 1 and 16). The row has little margin at ff_hot and full scale, because the corner spread of the mirror gate's step at full scale is about 1.7 pC and the window tail can only centre it.
+
+## charge_left figures at the simulator's noise floor
+
+One pC is 1 uV on the bench's 1 uF capacitor, read as the difference of two nodes near vcc/2. With ngspice's default reltol (1e-3) the same deck at ff_hot, code 255, gave 1.75 pC in a signoff run, 1.06 pC run alone and 1.35 pC with a current integrator added beside it. With reltol 1e-4 it gave 1.326 pC, with 1e-5 (and vntol 1 nV) 1.328 pC, and with 1e-4 and a 5 ns step 1.325 pC. The bench now sets reltol 1e-4 (about 25 % slower), and the figures of the earlier notes taken without it are good to about 0.7 pC only.
+
+## charge_left at 70 C on the slow corners and at the compliance bottom
+
+`make crossings` (see Corner crossings) gave charge_left at code 255 above 1 pC at three crossings, all hot: fs_hot 4.33 pC, ss_hot 2.17 pC and ff_hot with res and cap high 1.74 pC, each an anodic surplus (default reltol, so about 0.7 pC either way). At vcc 4.5 V the bench's cathodic phase holds the electrode near 1.25 V, the bottom of the compliance range, so node D sits only about 0.33 V above its standby level. At 70 C M_dum, whose gate is fixed, then still passes 0.42 uA from the dummy into node D (fs_hot, DC operating point), which the electrode does not supply, and the cathodic phase falls short by about 4 pC over 10 us.
+
+Tried: a shorter window tail (L 2 and 1 in ano_held) moved fs_hot only from 4.33 to 4.00 pC. M_dum three times wider (W 600, with its bias replica) cut the leakage to 0.24 uA and gave fs_hot 2.52 pC and ss_hot 0.75 pC, but node D's extra capacitance raised ff_hot at code 255 to 1.94 pC, so it was taken out. The slow-hot case is kept as the charge_left_hot row (code 255, 70 C at every corner) and listed as unmet with its figure. The other two crossings are listed in signoff/pending. A real fix needs M_dum turned further off during a phase without letting node D float at the edges.
