@@ -161,3 +161,14 @@ crossings).
        each group's merged width.
      - group_bus fault in the dac_array configuration (lvs fails with it)
 
+   * - 21
+     - At the crossings charge_left missed 1 pC at code 255: 2.17 pC at ss, 70 C, 4.23 pC at fs,
+       70 C (both anodic surplus) and -1.08 pC at sf, 0 C, all at vdd 1.62 V and vcc 4.5 V.
+       Every other row held at all nine crossings (see Corner crossings). At 70 C and the bottom
+       of the compliance range M_dum, whose gate is fixed, passes about 0.4 uA into node D in
+       the cathodic phase.
+     - low
+     - Not mended. A wider M_dum halved the leakage but raised ff_hot at code 255 to 1.94 pC
+       through node D's capacitance (design failure notes, charge_left at 70 C). Listed unmet in
+       signoff/pending with the figures.
+     - charge_left_hot row (code 255 at 70 C, every corner), unmet; make crossings for fs and sf

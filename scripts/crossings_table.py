@@ -51,6 +51,11 @@ def main():
     args = parser.parse_args()
 
     rows, corners, corner_table = load_rows(args.config)
+    with open(args.config, "rb") as handle:
+        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
+    netlist = "on the schematic"
+    if drawn:
+        netlist = f"with {', '.join(drawn)} extracted from its layout and every other block from its schematic"
     values = load_values(args.values)
     log_lines = Path(args.log).read_text().splitlines()
     verdict = next((line for line in reversed(log_lines) if line.startswith("SIGNOFF")), None)
@@ -65,7 +70,7 @@ def main():
         "",
         f"The crossings configuration (crossings/maastim_crossings.toml) was run once with `make crossings` on commit {args.commit}. "
         "It holds the rows of the channel's configuration with their limits, each run once a corner on nominal devices "
-        "(no mismatch samples) and on the schematic. Its last line was:",
+        f"(no mismatch samples), {netlist}. Its last line was:",
         "",
         f"    {verdict}",
         "",

@@ -91,6 +91,18 @@ In the whole-channel run at tt the supply currents were 399.7 uA from vdd and 8.
 
 The plot is drawn by scripts/plot_pulse.py from the channel bench's data of the same run.
 
+## Drawn array
+
+The DAC's core, dac_array, is drawn by layout/dac_array.tcl in Magic from the PDK's nfet_01v8 generator (`make layout` writes build/layout/dac_array.gds). Every binary group and the eight reference units are spread symmetrically about the array's centre from a placement table that the script computes, inside a full ring of dummy units with gate, drain and source on vss. A substrate tap line runs in every gap between columns, and the buses d0 to d7, dref, vbn and vss run straight in metal. signoff/dac_array.toml runs DRC (KLayout and Magic), LVS (netgen) and capacitance extraction on it, with one row on the array alone, and its planted fault moves one group 7 unit onto the d6 bus, which LVS must catch. Every bench of signoff/maastim.toml simulates the extracted array, with every other block from its schematic.
+
+![dac_array as drawn, with its group map](doc/dac_array_layout.png)
+
+The picture is rendered from the GDS by scripts/plot_layout.py (`make layout-plot`).
+
+## Known limitation
+
+The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls under M_dum's source level in standby, M_dum (whose gate is fixed at vdum) turns fully on, and the dummy path sources current from vdd out of the pin, the wrong way. The pin_short bench prints it: 9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V and code 255 (`signoff sim signoff/maastim.toml pin_short --corner ff_hot --at temp=0`, commit b93440c), and 8085, 7575 and 7490 uA at tt, ss_cold and ff_hot. A limiter in the dummy path would cost node-D margin, which the standby_node_d_margin row holds at about 0.26 V against its 0.2 V, so none is fitted and no row judges the figure. In normal use a blocking capacitor sits between the pin and the electrode, so a fault on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the corners and judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names every part not built yet.
