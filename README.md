@@ -62,30 +62,37 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), taken from the spec table of one `.ci/run` on a clean clone of commit bb4b5de (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc moved where a row says so.
+Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 57d1651, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| DNL, both phases, 30 mismatch samples a corner | at most 0.8 LSB | 0.441 LSB | ss_cold, sample 13 |
-| Full-scale current, both phases | 380 to 420 uA | 402.8 uA | ff_hot |
-| Output flatness over vcc/2 +- 1.05 V | at most 1 % | 0.233 % | ff_hot, vcc 4.5 V |
-| Settling at the four phase edges | at most 1 us | 0.040 us | ss_cold, vcc 4.5 V |
-| Charge imbalance at 120 uA, 10 mismatch samples a corner | at most 3 % | 1.71 % | ff_hot, sample 6 |
-| Standby current at code 0 | at most 40 uA | 8.25 uA | tt |
-| Whole channel with sequencer, charge error per phase, tt | at most 3 % | 0.135 % | tt |
-| Whole channel with sequencer, charge error per phase | at most 6 % | 0.492 % | ff_hot |
-| Peak electrode current at power-up, either order | at most 4 uA | 0.40 uA | ss_cold, vcc 4.5 V |
-| Sequencer bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
-| INL (stretch) | at most 1 LSB | 0.059 LSB | tt |
-| Node D margin over the array drains in standby (own row) | at least 0.2 V | 0.271 V | ss_cold |
-| vbn at power-up with iref on (own row) | at most 1.95 V | 1.07 V | ss_cold, vcc 5.5 V |
-| Settling after a code step made with start (own row) | at most 1 us | 0.042 us | ss_cold |
-| Carry-code DNL against a full sweep (own row) | at most 0.1 LSB | 0.004 LSB | tt |
-| Blocking-capacitor drift in a pulse train (own row) | at most 0.2 mV | 0.102 mV | ss_cold |
-| Model against transistors | at most 1 % | not measured | model not written |
-| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | flow not run |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| DNL, both phases, 30 mismatch samples a corner | at most 0.8 LSB | 0.276 LSB | ss_cold, sample 16 | extracted dac_array, other blocks schematic |
+| Full-scale current, both phases | 380 to 420 uA | 399.77 uA (up to 400.07) | ss_cold | extracted dac_array, other blocks schematic |
+| Output flatness over vcc/2 +- 1.05 V | at most 1 % | 0.073 % | ff_hot, vcc 4.5 V | extracted dac_array, other blocks schematic |
+| Settling at the four phase edges | at most 1 us | 0.035 us | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
+| Charge imbalance at 120 uA, 10 mismatch samples a corner | at most 3 % | 0.885 % | ss_cold, sample 1 | extracted dac_array, other blocks schematic |
+| Standby current at code 0 | at most 40 uA | 11.7 uA | tt | extracted dac_array, other blocks schematic |
+| Whole channel with sequencer, charge error per phase, tt | at most 3 % | 0.071 % | tt | extracted dac_array, other blocks schematic, sequencer RTL |
+| Whole channel with sequencer, charge error per phase | at most 6 % | 0.097 % | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
+| Peak electrode current at power-up, either order | at most 4 uA | 0.33 uA | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
+| Sequencer bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
+| INL (stretch) | at most 1 LSB | 0.014 LSB | tt | extracted dac_array, other blocks schematic |
+| Node D margin over the array drains in standby (own row) | at least 0.2 V | 0.257 V | ss_cold | extracted dac_array, other blocks schematic |
+| vbn at power-up with iref on (own row) | at most 1.95 V | 1.07 V | ss_cold, vcc 5.5 V | extracted dac_array, other blocks schematic |
+| Settling after a code step made with start (own row) | at most 1 us | 0.037 us | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
+| Carry-code DNL against a full sweep (own row) | at most 0.1 LSB | 0.001 LSB | tt | extracted dac_array, other blocks schematic |
+| Blocking-capacitor drift in a pulse train (own row) | at most 0.2 mV | 0.106 mV | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
+| Charge left by one pulse, codes 1, 16, 77 and 255 (own row) | at most 1 pC | 0.953 pC | ff_hot, code 255 | extracted dac_array, other blocks schematic |
+| Charge left by one pulse at 70 C, code 255 (own row) | at most 1 pC | 2.17 pC, unmet | ss_cold at 70 C | extracted dac_array, other blocks schematic |
+| Array alone, full scale into node D at 1 V (dac_array configuration) | 380 to 420 uA | 399.74 to 399.76 uA | all three corners | extracted dac_array |
+| Model against transistors | at most 1 % | not measured | model not written | |
+| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | flow not run | |
 
-In the whole-channel run at tt the supply currents were 399.7 uA from vdd and 8.3 uA from vcc in standby at code 255, 8.2 uA from vcc in the cathodic phase, and 809 uA from vcc in the anodic phase (mirror input and output).
+The dac_array configuration in the same run passed KLayout's and Magic's DRC with no error, netgen LVS (the circuits match uniquely) and capacitance extraction, and its planted group-bus fault was caught by LVS. The drawn array is 11853 um2.
+
+The charge-left rows are our own aim for the charge that one pulse leaves on the blocking capacitor (1 pC is 0.025 % of a full-scale 10 us phase). The row at 70 C is unmet and listed in signoff/pending, as are two skew crossings (see Corner crossings and the design failure notes).
+
+In the whole-channel run at tt the supply currents at code 255 were 399.7 uA from vdd and 11.7 uA from vcc in standby and in the gap, 11.7 uA from vcc in the cathodic phase, and 808 uA from vcc in the anodic phase (mirror input and output).
 
 ![One pulse of the whole channel at tt](doc/pulse.png)
 
@@ -109,30 +116,32 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Running
 
-On a fresh machine, with ngspice, Icarus Verilog and signoff installed, two commands do everything:
+On a fresh machine, with ngspice, Icarus Verilog, Magic and signoff installed, these commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make pulse` | builds the sequencer for d_cosim and a Python venv, runs the whole channel with its sequencer at tt (one pulse, code 255, 100 us phases, 10 us gap), prints the pulse figures and writes build/pulse.png |
-| `make test` | runs the measurement tests (pytest) and then `signoff run` on each configuration in signoff/, printing each one's wall time and the pending list |
+| `make test` | runs the measurement tests (pytest), draws the array, and then `signoff run` on each configuration in signoff/, printing each one's wall time and the pending list |
+| `make layout` | draws dac_array in Magic into build/layout/dac_array.gds (`make layout-plot` renders its picture) |
+| `make crossings` | runs the channel's rows once at nine corner crossings, outside CI, and writes build/crossings.log; scripts/crossings_table.py turns one run into the Corner crossings record |
 
 CI (.ci/run) installs the system and Python packages and runs `make test`.
 
 ## Bench run times
 
-Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. The whole configuration took 329 s of wall time, faults included.
+Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. signoff/maastim.toml took 817 s of wall time, faults included, and signoff/dac_array.toml 11 s. The whole `.ci/run`, with the venv, the tests and the layout, took 14 min 10 s.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| dnl | 91 | 4 to 11 |
-| charge_balance | 30 | 5 to 9 |
-| settling | 6 | 11 to 13 |
-| startup | 6 | 8 |
-| full_scale | 3 | 1 to 2 |
-| compliance | 3 | 19 to 62 |
-| channel | 3 | 23 to 25 |
-| code_step | 3 | 19 to 20 |
-| pulse_train | 3 | 27 to 29 |
-| standby | 1 | 7 |
-| dnl_full | 1 | 122 |
-
+| dnl | 91 | 14 to 36 |
+| charge_balance | 30 | 8 to 13 |
+| charge_left | 15 | 10 to 13 |
+| settling | 6 | 14 to 22 |
+| startup | 6 | 11 to 17 |
+| full_scale | 3 | 2 to 3 |
+| compliance | 3 | 112 to 215 |
+| channel | 3 | 36 to 54 |
+| code_step | 3 | 27 to 30 |
+| pulse_train | 3 | 32 to 44 |
+| standby | 1 | 11 |
+| dnl_full | 1 | 320 |
