@@ -8,6 +8,19 @@ import tomllib
 from pathlib import Path
 
 
+def drawn_cells(config):
+    """Cells with a layout key in the configuration or the files it includes (paths from the project root)."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    drawn = [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    for path in included:
+        drawn += drawn_cells(path)
+    return drawn
+
+
 def load_rows(config):
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
@@ -51,8 +64,7 @@ def main():
     args = parser.parse_args()
 
     rows, corners, corner_table = load_rows(args.config)
-    with open(args.config, "rb") as handle:
-        drawn = [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
+    drawn = drawn_cells(args.config)
     netlist = "on the schematic"
     if drawn:
         netlist = f"with {', '.join(drawn)} extracted from its layout and every other block from its schematic"

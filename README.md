@@ -108,7 +108,7 @@ The picture is rendered from the GDS by scripts/plot_layout.py (`make layout-plo
 
 ## Known limitation
 
-The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls under M_dum's source level in standby, M_dum (whose gate is fixed at vdum) turns fully on, and the dummy path sources current from vdd out of the pin, the wrong way. The pin_short bench prints it: 9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V and code 255 (`signoff sim signoff/maastim.toml pin_short --corner ff_hot --at temp=0`, commit b93440c), and 8085, 7575 and 7490 uA at tt, ss_cold and ff_hot. A limiter in the dummy path would cost node-D margin, which the standby_node_d_margin row holds at about 0.26 V against its 0.2 V, so none is fitted and no row judges the figure. In normal use a blocking capacitor sits between the pin and the electrode, so a fault on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
+The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls below its standby level, M_dum (whose gate is fixed at vdum) turns fully on, and the dummy path sources current from vdd out of the pin, the wrong way. The pin_short bench prints it: 9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V and code 255 (`signoff sim signoff/maastim.toml pin_short --corner ff_hot --at temp=0`, commit b93440c), and 8085, 7575 and 7490 uA at tt, ss_cold and ff_hot. A limiter in the dummy path would cost node-D margin, which the standby_node_d_margin row holds at about 0.26 V against its 0.2 V, so none is fitted and no row judges the figure. In normal use a blocking capacitor sits between the pin and the electrode, so a fault on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
 
 ## Sign-off
 

@@ -61,4 +61,8 @@ One pC is 1 uV on the bench's 1 uF capacitor, read as the difference of two node
 
 The first `make crossings` (commit e6ba50e, default reltol, so about 0.7 pC either way) gave charge_left at code 255 above 1 pC at three hot crossings: fs_hot 4.33 pC, ss_hot 2.17 pC and ff_hot with res and cap high 1.74 pC, each an anodic surplus. The recorded run (see Corner crossings, commit b93440c, reltol 1e-4) gave fs_hot 4.23 pC, ss_hot 2.17 pC and sf_cold -1.08 pC (an anodic shortfall), with ff_hot at res and cap high at 0.97 pC. At vcc 4.5 V the bench's cathodic phase holds the electrode near 1.25 V, the bottom of the compliance range, so node D sits only about 0.33 V above its standby level. At 70 C M_dum, whose gate is fixed, then still passes 0.42 uA from the dummy into node D (fs_hot, DC operating point), which the electrode does not supply, and the cathodic phase falls short by about 4 pC over 10 us.
 
-Tried: a shorter window tail (L 2 and 1 in ano_held) moved fs_hot only from 4.33 to 4.00 pC. M_dum three times wider (W 600, with its bias replica) cut the leakage to 0.24 uA and gave fs_hot 2.52 pC and ss_hot 0.75 pC, but node D's extra capacitance raised ff_hot at code 255 to 1.94 pC, so it was taken out. The slow-hot case is kept as the charge_left_hot row (code 255, 70 C at every corner) and listed as unmet with its figure. fs_hot and sf_cold, which no locked corner reaches with `at`, are listed in signoff/pending. A real fix needs M_dum turned further off during a phase without letting node D float at the edges.
+Tried, both at the default reltol: a shorter window tail (L 2 and 1 in ano_held) moved fs_hot only from 4.33 to 4.00 pC. M_dum three times wider (W 600, with its bias replica) cut the leakage to 0.24 uA and gave fs_hot 2.52 pC and ss_hot 0.75 pC, but node D's extra capacitance raised ff_hot at code 255 to 1.94 pC, so it was taken out. The slow-hot case is kept as the charge_left_hot row (code 255, 70 C at every corner) and listed as unmet with its figure. fs_hot and sf_cold, which no locked corner reaches with `at`, are listed in signoff/pending. A real fix needs M_dum turned further off during a phase without letting node D float at the edges.
+
+## Planted mirror fault stopped applying
+
+After the steering and mirror instances gained ports, the first whole run reported the mirror_cascode_bias fault as an error: its patch no longer matched cells/stim_channel.spice (1 of 1 hunk failed). The patch was made again against the new instance lines, with the same change (the mirror cascodes on vcn), and the faults check then caught it on output_flatness.
