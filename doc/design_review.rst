@@ -122,13 +122,13 @@ crossings).
        stage. The window closes about 2 ns after the anodic switch opens. The six steps and their
        figures are in the design failure notes (Anodic phase short by a fixed charge).
      - charge_left row (at most 1 pC) at codes 1, 16, 77 and 255, every corner, nominal devices:
-       worst 0.953 pC at ff_hot, code 255 (CI run of commit 57d1651)
+       worst 0.953 pC at ff_hot, code 255 (CI run of commit 3435d6b)
    * - 16
      - With the electrode pin held at 0 V during a cathodic phase (pin shorted to ground),
        M_dum turns fully on and the dummy path sources current from vdd out of the pin.
      - low
      - Not limited. A fixed limiter in the dummy path costs node-D margin, which the
-       standby_node_d_margin row holds at 0.257 V against 0.2 V (CI run of commit 57d1651). The README states the limit
+       standby_node_d_margin row holds at 0.257 V against 0.2 V (CI run of commit 3435d6b). The README states the limit
        and its figure as a known limitation.
      - pin_short bench (no row): 9215 uA out of the pin at ff, 0 C, vcc 5.5 V, code 255
        (commit b93440c), stated in the README under Known limitation

@@ -62,7 +62,7 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 57d1651, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic).
+Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 3435d6b, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic).
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -129,19 +129,19 @@ CI (.ci/run) installs the system and Python packages and runs `make test`.
 
 ## Bench run times
 
-Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. signoff/maastim.toml took 817 s of wall time, faults included, and signoff/dac_array.toml 11 s. The whole `.ci/run`, with the venv, the tests and the layout, took 14 min 10 s.
+Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. signoff/maastim.toml took 849 s of wall time, faults included, and signoff/dac_array.toml 14 s. The whole `.ci/run`, with the venv, the tests and the layout, took 14 min 50 s.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| dnl | 91 | 14 to 36 |
-| charge_balance | 30 | 8 to 13 |
-| charge_left | 15 | 10 to 13 |
-| settling | 6 | 14 to 22 |
-| startup | 6 | 11 to 17 |
-| full_scale | 3 | 2 to 3 |
-| compliance | 3 | 112 to 215 |
-| channel | 3 | 36 to 54 |
-| code_step | 3 | 27 to 30 |
-| pulse_train | 3 | 32 to 44 |
+| dnl | 91 | 10 to 42 |
+| charge_balance | 30 | 7 to 16 |
+| charge_left | 15 | 12 to 22 |
+| settling | 6 | 15 to 18 |
+| startup | 6 | 12 to 15 |
+| full_scale | 3 | 2 |
+| compliance | 3 | 97 to 217 |
+| channel | 3 | 35 to 45 |
+| code_step | 3 | 27 to 41 |
+| pulse_train | 3 | 44 to 55 |
 | standby | 1 | 11 |
-| dnl_full | 1 | 320 |
+| dnl_full | 1 | 339 |
