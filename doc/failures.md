@@ -42,7 +42,7 @@ Fix in the benches: both start the capacitor empty with `.ic`, as after a long r
 
 ## Anodic phase short by a fixed charge
 
-The charge_left bench (one pulse, 10 us phases, 2 us gap, 1 uF blocking capacitor, return switch open for the pulse, nominal devices) left -3.05 pC at code 1, -2.66 pC at code 16, -1.44 pC at code 77 and -1.11 pC at code 255 at tt (negative is an anodic shortfall). Between pulses the mirror pull-up held the mirror gate at vcc, so each anodic phase began by pulling it down by a Vsg with DAC current that never reached the electrode. The anodic switch also waited on the slow pu_ready stage that the cathodic switch did not, so it conducted about 14 to 25 ns less. The figures below are from `signoff sim signoff/maastim.toml charge_left` at the named corners, on the schematic, in the order the changes were made.
+The charge_left bench (one pulse, 10 us phases, 2 us gap, 1 uF blocking capacitor, return switch open for the pulse, nominal devices) left -3.05 pC at code 1, -2.66 pC at code 16, -1.44 pC at code 77 and -1.11 pC at code 255 at tt (negative is an anodic shortfall). Between pulses the mirror pull-up held the mirror gate at vcc, so each anodic phase began by pulling it down by a Vsg with DAC current that never reached the electrode. The anodic switch also waited on the slow pu_ready stage that the cathodic switch did not, so it conducted about 14 to 25 ns less. The figures below are from `signoff sim signoff/maastim.toml charge_left` at the named corners, in the order the changes were made. Up to the L 4.5 stage of step 6 they ran on the schematic with the array's estimated wire loads. The runs at reltol 1e-4 held the extracted dac_array, with every other block schematic.
 
 1. The pull-up was replaced by a cut in the output branch (XSO under the output cascode, with an always-on copy XSI in the input branch), and a keep-alive sink holds the mirror on its own diode between anodic windows. nonoverlap gained a matching slow stage in the cathodic path and an anodic window latch that drives the cut and the keep-alive. The fixed shortfall was gone, but tt gave +1.26, +2.22, +4.85 and +9.56 pC, an anodic surplus growing with the code.
 2. The main mirror pair had only 0.38 to 0.41 V across it (near triode), which gave the anodic side 0.18 % more gain. The vcp diode was made weaker (W 1 to 0.42 um) and the mirror cascodes W/L 800/1, which left 0.55 V across the pair. tt gave +1.21, +1.55, +2.81 and +6.80 pC.
@@ -59,7 +59,7 @@ One pC is 1 uV on the bench's 1 uF capacitor, read as the difference of two node
 
 ## charge_left at 70 C on the slow corners and at the compliance bottom
 
-The first `make crossings` (commit e6ba50e, default reltol, so about 0.7 pC either way) gave charge_left at code 255 above 1 pC at three hot crossings: fs_hot 4.33 pC, ss_hot 2.17 pC and ff_hot with res and cap high 1.74 pC, each an anodic surplus. The recorded run (see Corner crossings, commit b93440c, reltol 1e-4) gave fs_hot 4.23 pC, ss_hot 2.17 pC and sf_cold -1.08 pC (an anodic shortfall), with ff_hot at res and cap high at 0.97 pC. At vcc 4.5 V the bench's cathodic phase holds the electrode near 1.25 V, the bottom of the compliance range, so node D sits only about 0.33 V above its standby level. At 70 C M_dum, whose gate is fixed, then still passes 0.42 uA from the dummy into node D (fs_hot, DC operating point), which the electrode does not supply, and the cathodic phase falls short by about 4 pC over 10 us.
+The first `make crossings` (commit e6ba50e, default reltol, so about 0.7 pC either way) gave charge_left at code 255 above 1 pC at three hot crossings: fs_hot 4.33 pC, ss_hot 2.17 pC and ff_hot with res and cap high 1.74 pC, each an anodic surplus. Both crossing runs held the extracted dac_array, with every other block schematic. The recorded run (see Corner crossings, commit b93440c, reltol 1e-4) gave fs_hot 4.23 pC, ss_hot 2.17 pC and sf_cold -1.08 pC (an anodic shortfall), with ff_hot at res and cap high at 0.97 pC. At vcc 4.5 V the bench's cathodic phase holds the electrode near 1.25 V, the bottom of the compliance range, so node D sits only about 0.33 V above its standby level. At 70 C M_dum, whose gate is fixed, then still passes 0.42 uA from the dummy into node D (fs_hot, DC operating point), which the electrode does not supply, and the cathodic phase falls short by about 4 pC over 10 us.
 
 Tried, both at the default reltol: a shorter window tail (L 2 and 1 in ano_held) moved fs_hot only from 4.33 to 4.00 pC. M_dum three times wider (W 600, with its bias replica) cut the leakage to 0.24 uA and gave fs_hot 2.52 pC and ss_hot 0.75 pC, but node D's extra capacitance raised ff_hot at code 255 to 1.94 pC, so it was taken out. The slow-hot case is kept as the charge_left_hot row (code 255, 70 C at every corner) and listed as unmet with its figure. fs_hot and sf_cold, which no locked corner reaches with `at`, are listed in signoff/pending. A real fix needs M_dum turned further off during a phase without letting node D float at the edges.
 
