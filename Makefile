@@ -15,7 +15,7 @@ CROSSINGS_JOBS ?= 4
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse crossings clean
+.PHONY: all rtl cells layout layout-plot venv test pytest signoff datasheet crossings clean
 
 all: rtl
 
@@ -77,10 +77,15 @@ signoff: rtl cells layout venv
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the main job: one pulse of the whole channel at typical, with its plot
-pulse: rtl cells layout venv
-	signoff sim signoff/maastim.toml channel --corner tt
-	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/signoff/maastim.sim.channel/spec/channel/tt/channel.dat build/pulse.png
+# datasheet tables and curves from one run of signoff/maastim.toml, e.g. the CI run:
+#   make datasheet RUN=../ci/build/signoff/maastim LABEL="the CI run of commit abc1234"
+RUN ?= $(BUILD)/signoff/maastim
+LABEL ?=
+
+datasheet: venv
+	@test -n "$(LABEL)" || { echo "name the run: make datasheet LABEL=\"the CI run of commit ...\""; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py signoff/maastim.toml $(RUN) doc/datasheet.md --label "$(LABEL)"
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(RUN) doc --label "$(LABEL)"
 
 # corner crossings, outside CI
 # The pipe into tee keeps make going on a failed row, because the failures are the record.

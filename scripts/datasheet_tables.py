@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Fill the generated tables of doc/datasheet.md from one signoff run (generator of those tables)."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- begin generated tables -->"
+END = "<!-- end generated tables -->"
+
+# Where each bench's figures come from. Every channel bench holds the extracted dac_array
+# with the other blocks schematic, and signoff labels those rows "schematic".
+CHANNEL = "extracted dac_array, other blocks schematic"
+NETLIST = {
+    "sequencer": "RTL in Icarus",
+    "flow": "routed sequencer",
+}
+ROW_NETLIST = {
+    "model_agreement": f"model against the transistors ({CHANNEL})",
+    "model_full_scale_cat": "model",
+    "model_full_scale_ano": "model",
+    "flow_routed_bench": "routed netlist in Icarus",
+    "flow_routed_reset": "routed netlist in Icarus",
+}
+PHASES = [("standby", "standby"), ("cat", "cathodic"), ("gap", "gap"), ("ano", "anodic")]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def load_config(path, rows=None, corners=None):
+    """Rows and corners of a configuration and of every file it includes, paths from the project root."""
+    rows = {} if rows is None else rows
+    corners = [] if corners is None else corners
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    for name in included:
+        load_config(name, rows, corners)
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    corners += [corner["name"] for corner in data.get("corner", [])]
+    return rows, corners
+
+
+def load_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                sys.exit(f"{path}: unreadable value {record.get('value')!r} for {record.get('row')}")
+            values.setdefault(record["row"], []).append((value, record["where"]))
+    if not values:
+        sys.exit(f"{path}: no values")
+    return values
+
+
+def margin(value, low, high):
+    """Distance inside the limits, negative when outside."""
+    sides = []
+    if low is not None:
+        sides.append(value - low)
+    if high is not None:
+        sides.append(high - value)
+    return min(sides)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}"
+    if low is not None:
+        return f"at least {number(low)}"
+    return f"at most {number(high)}"
+
+
+def typical_text(entries):
+    """The figures at the typical corner, as one number or a range."""
+    typical = [value for value, where in entries if where.split()[0] == "tt"]
+    if not typical:
+        return "not run at tt"
+    low, high = min(typical), max(typical)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def netlist_of(name, row):
+    if name in ROW_NETLIST:
+        return ROW_NETLIST[name]
+    bench = row["figure"].split(".")[0]
+    return NETLIST.get(bench, CHANNEL)
+
+
+def electrical_table(rows, values):
+    lines = [
+        "| Characteristic | Limit | Typical | Worst | Where | Unit | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, row in rows.items():
+        about = row.get("about", name).replace("|", "\\|")
+        unit = row.get("unit", "")
+        entries = values.get(name)
+        if not entries:
+            lines.append(f"| {about} | {limit_text(row)} | | | | {unit} | | no figure in this run |")
+            continue
+        low, high = row.get("min"), row.get("max")
+        worst_value, worst_where = min(entries, key=lambda entry: margin(entry[0], low, high))
+        status = "met" if margin(worst_value, low, high) >= 0 else "unmet"
+        if row.get("stretch"):
+            status = f"stretch, {status}"
+        lines.append(
+            f"| {about} | {limit_text(row)} | {typical_text(entries)} | {number(worst_value)} "
+            f"| {worst_where} | {unit} | {netlist_of(name, row)} | {status} |"
+        )
+    return lines
+
+
+def read_figures(path):
+    """The 'name = number' lines of a post script's log, every value under its name."""
+    figures = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        sys.exit(f"{path}: cannot read ({error})")
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                sys.exit(f"{path}: unreadable figure line {line!r}")
+    return figures
+
+
+def supply_table(run, corners):
+    lines = [
+        "| Corner | Phase | From vdd (uA) | From vcc (uA) |",
+        "|---|---|---|---|",
+    ]
+    for corner in corners:
+        figures = read_figures(Path(run) / "spec" / "channel" / corner / "post.log")
+        for key, phase in PHASES:
+            try:
+                idd = figures[f"idd_{key}_ua"][0]
+                icc = figures[f"icc_{key}_ua"][0]
+            except KeyError as error:
+                sys.exit(f"channel bench at {corner}: no figure {error}")
+            lines.append(f"| {corner} | {phase} | {number(idd)} | {number(icc)} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="the configuration that was run, e.g. signoff/maastim.toml")
+    parser.add_argument("run", help="its run folder, e.g. build/signoff/maastim")
+    parser.add_argument("datasheet", help="the datasheet whose generated block is replaced")
+    parser.add_argument("--label", required=True, help="the run, e.g. 'the CI run of commit abc1234'")
+    args = parser.parse_args()
+
+    rows, corners = load_config(args.config)
+    values = load_values(Path(args.run) / "spec" / "values.csv")
+    unknown = sorted(set(values) - set(rows))
+    if unknown:
+        sys.exit(f"values.csv holds rows that {args.config} does not: {', '.join(unknown)}")
+
+    block = [
+        BEGIN,
+        f"<!-- generated by scripts/datasheet_tables.py from {args.label}; do not edit -->",
+        "",
+        f"Figures from {args.label} (values.csv of `signoff run {args.config}`). Worst is the figure "
+        "nearest its limit over the corners, `at` points and mismatch samples that the row runs.",
+        "",
+        *electrical_table(rows, values),
+        "",
+        "### Supply currents",
+        "",
+        f"Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) in {args.label}, "
+        "read from its figures at each corner.",
+        "",
+        *supply_table(args.run, corners),
+        END,
+    ]
+
+    path = Path(args.datasheet)
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        sys.exit(f"{path}: needs exactly one '{BEGIN}' and one '{END}'")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(head + "\n".join(block) + tail)
+
+
+if __name__ == "__main__":
+    main()

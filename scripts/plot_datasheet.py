@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from the typical-corner runs of one signoff run (generator of
+doc/pulse.png, doc/dnl_inl.png, doc/compliance.png and doc/settling_edge.png)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from maastim import measure, read_table
+from maastim.data import MeasurementError
+
+UA = 1e6
+US = 1e6
+SIZE = (6, 2.8)
+
+
+def run_folder(spec, bench):
+    """The bench's typical-corner folder; with `at` points, the one at the compliance bottom."""
+    folders = sorted((spec / bench).glob("tt*"))
+    if not folders:
+        raise MeasurementError(f"{spec / bench}: no typical-corner run")
+    for folder in folders:
+        if folder.name == "tt":
+            return folder
+    return next((folder for folder in folders if "4.5" in folder.name), folders[0])
+
+
+def finish(figure, axis, title, path):
+    axis.set_title(title, fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def pulse(spec, label, path):
+    table = read_table(run_folder(spec, "channel") / "channel.dat", ["time", "isense"])
+    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
+    axis.plot(table["time"] * US, table["isense"] * UA, color="tab:blue", linewidth=1.2)
+    axis.axhline(0, color="0.6", linewidth=0.6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("electrode current (uA)")
+    finish(figure, axis, f"One pulse, code 255, 100 us phases, 10 us gap (tt, extracted array, {label})", path)
+
+
+def dnl_inl(spec, label, path):
+    table = read_table(run_folder(spec, "dnl_full") / "dnl.dat", ["code", "i_cat", "i_ano"])
+    cat, ano = measure.order_by_code(table["code"], table["i_cat"], table["i_ano"])
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    codes = np.arange(measure.CODES)
+    for current, phase, colour in ((cat, "cathodic", "tab:blue"), (ano, "anodic", "tab:red")):
+        result = measure.linearity(current, phase)
+        upper.plot(codes[1:], result.dnl, color=colour, linewidth=0.8, label=phase)
+        lower.plot(codes, result.inl, color=colour, linewidth=0.8, label=phase)
+    upper.set_ylabel("DNL (LSB)")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    upper.legend(fontsize=8)
+    lower.grid(True, linewidth=0.3)
+    finish(figure, upper, f"Full code sweep, nominal devices (tt, extracted array, {label})", path)
+
+
+def compliance(spec, label, path):
+    table = read_table(run_folder(spec, "compliance") / "compliance.dat", ["velec", "i_cat", "i_ano"])
+    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
+    for current, phase, colour in ((table["i_cat"], "cathodic", "tab:blue"),
+                                   (table["i_ano"], "anodic", "tab:red")):
+        middle = np.interp(np.median(table["velec"]), table["velec"], current)
+        axis.plot(table["velec"], 100 * (current / middle - 1), color=colour, label=phase)
+    axis.set_xlabel("electrode voltage (V)")
+    axis.set_ylabel("current from mid-rail (%)")
+    axis.legend(fontsize=8)
+    finish(figure, axis, f"Output current against electrode voltage, code 255, vcc 4.5 V (tt, extracted array, {label})",
+           path)
+
+
+def settling_edge(spec, label, path):
+    table = read_table(run_folder(spec, "settling") / "settling.dat", ["time", "isense", "cat", "ano"])
+    time = table["time"]
+    edges = measure.phase_edges(time, table["cat"], table["ano"])
+    window = (time > edges.cat_rise - 0.05e-6) & (time < edges.cat_rise + 0.5e-6)
+    sink = -table["isense"] * UA
+    final = measure.mean_over(time, sink, edges.cat_rise + 0.5e-6, edges.cat_fall)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
+    axis.plot((time[window] - edges.cat_rise) * US, sink[window], color="tab:blue")
+    for level in (0.99 * final, 1.01 * final):
+        axis.axhline(level, color="0.5", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("time after the cathodic enable (us)")
+    axis.set_ylabel("sink current (uA)")
+    finish(figure, axis, f"Cathodic rising edge, code 255 (tt, extracted array, {label})", path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="signoff run folder, e.g. build/signoff/maastim")
+    parser.add_argument("out", help="folder for the PNGs, e.g. doc")
+    parser.add_argument("--label", required=True, help="netlist and run, as printed in each title")
+    args = parser.parse_args()
+
+    spec = Path(args.run) / "spec"
+    out = Path(args.out)
+    try:
+        pulse(spec, args.label, out / "pulse.png")
+        dnl_inl(spec, args.label, out / "dnl_inl.png")
+        compliance(spec, args.label, out / "compliance.png")
+        settling_edge(spec, args.label, out / "settling_edge.png")
+    except MeasurementError as error:
+        sys.exit(f"plot_datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

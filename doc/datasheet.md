@@ -1,0 +1,127 @@
+# maastim datasheet
+
+maastim is one biphasic current-stimulator channel for an implantable vestibular prosthesis, in SKY130 at transistor level. It sinks and then sources a programmed current of up to 400 uA through an electrode, as a cathodic phase, an interphase gap and an anodic phase of equal width, from a 4.5 to 5.5 V compliance supply. An 8-bit binary current DAC of 255 matched nfet_01v8 units sets the amplitude. Between pulses the DAC current flows into a low-voltage dummy load (partial current steering), so the array and its cascodes stay biased and each phase starts without a charge-up transient. A small SystemVerilog sequencer on sky130_fd_sc_hd times the pulse from a 1 MHz clock.
+
+## Features
+
+- 8-bit amplitude, 1.5686 uA per LSB, 400 uA full scale, untrimmed
+- Cathodic and anodic phases of 1 to 255 clock cycles each, with a gap of 1 to 255 cycles
+- Compliance of vcc/2 +- 1.05 V at 4.5 V, with the output current flat to 0.1 % over that swing
+- Each phase edge settled to 1 % of full scale within 40 ns
+- Partial current steering: the array never switches off, so the phases carry equal charge
+- Return switch of about 10 kohm from the electrode to its return in standby, to drain the blocking capacitor between pulses
+- Supply guard for either power-up order
+- Drawn common-centroid DAC array (11853 um2), checked by DRC and LVS and simulated extracted
+- Behavioural Verilog-A model for long records, with its parameters taken from block simulations at each corner
+
+## Block diagram
+
+```
+            iref (12.549 uA into the pin, pin at vbn)
+              |
+   +----------v---------+ vbn vcn   +----------------+         +-------------------+
+   | bias               |---------->| dac_array      |   vcp   | anodic_mirror     |
+   | vcn vdum vcp from  |           | 255 + 8 units  |  +----->| cascoded 1:1 PMOS |--+
+   | unit-current copies|-----------------------------+        | output cut, parked|  |
+   +---------+----------+           +-------+--------+        +---------^---------+  |
+             | vdum                   d0..d7, dref                       | mi         |
+   code[7:0] ----------------------->+-------v--------+                  |            |
+             |                       | dac_cascode    |  node D  +-------+-------+    |
+             |                       | code switches, +--------->| steer         |    |
+             +---------------------->| group cascodes |          | M_dum (fixed) +----+--> elec
+                                     +----------------+          | M_cat  M_ano  |    |
+                                                                 | LVT dummy     |  return_switch
+   clk rst_n start width gap   cat_en ano_en ret_en              +----^------^---+    |
+   +-----------------+ -----> +------------+ ---> +---------------+   |      |       +--> ret
+   | phase_sequencer |        | nonoverlap |      | level_shifter |---+------+ 0 / vcc
+   +-----------------+        +------------+      | x4 + guard    |
+                                                  +---------------+
+```
+
+The reference current enters the unit gate (vbn) through a low-voltage cascode diode of eight reference units, so each array unit carries iref/8. The code bits switch the eight binary groups directly. Their g5v0d10v5 cascodes keep every array drain near 0.55 V and join on node D. In standby node D feeds the dummy side (M_dum, gate fixed at vdum, into a pfet_01v8_lvt diode at vdd). In the cathodic phase M_cat connects node D to the electrode, which then supplies the DAC current and turns M_dum off. In the anodic phase M_ano connects node D to the input of a cascoded 1:1 PMOS mirror at vcc, whose output sources the same current into the electrode.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | logic, array, dummy load |
+| vcc | supply | 4.5 to 5.5 V | compliance, bias stacks, steering gates, anodic mirror |
+| vss | ground | | |
+| iref | analog in | 0.7 to 1.1 V | 12.549 uA into the pin (eight units) |
+| code[7:0] | in | vdd | amplitude, binary |
+| clk | in | vdd | 1 MHz |
+| rst_n | in | vdd | asynchronous reset to standby |
+| start | in | vdd | sampled on clk in standby; latches width and gap and starts one pulse |
+| width[7:0] | in | vdd | phase width in clock cycles, 0 is taken as 1 |
+| gap[7:0] | in | vdd | interphase gap in clock cycles, 0 is taken as 1 |
+| busy | out | vdd | high from the accepted start to the end of the tail cycle |
+| elec | analog out | 0 to vcc | electrode |
+| ret | analog | vcc/2 | electrode return, tied to elec through about 10 kohm in standby |
+
+## One pulse
+
+The sequencer accepts start on a rising clock edge in standby. It then waits three lead-in cycles, so the bias can settle from a code changed with start, and runs width cycles cathodic, gap cycles of interphase gap, width cycles anodic and one tail cycle. The example has width 3 and gap 2.
+
+```
+cycle      0   1   2   3   4   5   6   7   8   9  10  11  12  13
+clk       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+start     ‾‾‾‾|___________________________________________________
+busy      ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____
+ret_en    ‾‾‾‾|_______________________________________________|‾‾‾‾‾
+cat_en    ________________|‾‾‾‾‾‾‾‾‾‾‾|_______________________________
+ano_en    ____________________________________|‾‾‾‾‾‾‾‾‾‾‾|_________
+state      standby| lead-in   | cathodic  |  gap  |  anodic   |tail|standby
+```
+
+Between the sequencer and the switches, the nonoverlap block keeps the steering switches apart and the return switch off around every phase. Both steering switches wait on the same slow stage (about 14 ns at tt), the anodic mirror's output cut closes before M_ano turns on and opens about 2 ns after it turns off, and the return switch closes only after the channel has been quiet for a while. The level shifters take each drive to 0/vcc.
+
+## Application notes
+
+**Reference current.** Feed 12.549 uA into iref from a high-impedance source (the benches use 100 Mohm and 5 pF beside an ideal source). The pin sits at vbn, between 0.7 and 1.1 V over the corners, so a source from vdd has enough headroom. Full scale follows iref: every figure in this datasheet is at 12.549 uA, untrimmed.
+
+**Electrode.** The benches load elec with a 10 ohm sense resistor, a 1 uF blocking capacitor and 2.5 kohm in series, returning to a supply at vcc/2 on ret. Full scale then swings elec about 1.05 V either way, which is the compliance range that the output flatness row holds. The return switch ties elec to ret in standby, so the charge that a pulse leaves on the blocking capacitor drains between pulses.
+
+**Supply order.** Either supply may come up first. Until vdd passes about 1.2 V the supply guard holds all four level shifters low, so both steering switches and the return switch stay off and the mirror's output is cut. The startup row holds the electrode current during either power-up order at both compliance extremes.
+
+**Code during a pulse.** The code pins switch the array directly and are not latched. Change the code only in standby, at the latest together with start: the three lead-in cycles give the bias time to settle (the code_step_settling row). A code changed during a phase changes the current in that phase at once, and the two phases then no longer carry equal charge.
+
+**Electrode pin short.** The pin must not be shorted to ground in a cathodic phase (see Known limitation).
+
+## Electrical characteristics
+
+Conditions: code 255 unless a row says otherwise, the bench iref source above, the electrode held at vcc/2 or loaded as above. Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (ss, 1.62 V, 0 C, vcc 4.5 V, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, vcc 5.5 V, resistors and capacitors low), with vcc or the temperature moved where a row's `at` says so (shown in the Where column). Mismatch samples use signoff's fixed seeds.
+
+<!-- begin generated tables -->
+<!-- end generated tables -->
+
+## Corner crossings
+
+Outside CI, every row of the channel was run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices. The record is in [Corner crossings](crossings.md).
+
+## Linearity over mismatch
+
+The full 256-code linearity over 100 mismatch samples at each corner comes from the model, fed with each sample's group currents from the transistor-level dnl bench. The record is in [Linearity over mismatch](linearity.md).
+
+## Curves
+
+![One pulse at tt](pulse.png)
+
+![DNL and INL against code at tt](dnl_inl.png)
+
+![Output current against electrode voltage](compliance.png)
+
+![Cathodic rising edge](settling_edge.png)
+
+## Layout
+
+The DAC array is drawn in Magic (layout/dac_array.tcl) in common centroid, with a ring of dummy units, and checked by KLayout and Magic DRC and netgen LVS in signoff/dac_array.toml. Every channel bench simulates its extraction. The map shows where each group's units sit.
+
+![dac_array as drawn, with its group map](dac_array_layout.png)
+
+The sequencer is synthesised and routed by the PDK's stock OpenROAD flow on sky130_fd_sc_hd (flow/).
+
+![The routed sequencer](sequencer_layout.png)
+
+## Known limitation
+
+The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls below its standby level, M_dum turns fully on, and the dummy path sources several milliamperes from vdd out of the pin (9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V, code 255, from the pin_short bench). In normal use the blocking capacitor sits between the pin and the electrode, so a short on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
