@@ -15,7 +15,7 @@ CROSSINGS_JOBS ?= 4
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse crossings clean
+.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse crossings flow flow-plot clean
 
 all: rtl
 
@@ -52,6 +52,20 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_BUILD)/dac_array.gds $(LAYOUT_BUILD)/dac_array_placement.txt doc/dac_array_layout.png
+
+# sequencer through the stock OpenROAD flow, two cores
+FLOW_BUILD = $(BUILD)/flow
+FLOW_GDS = $(FLOW_BUILD)/results/sky130hd/phase_sequencer/base/6_final.gds
+
+flow: venv
+	sh flow/run.sh $(FLOW_BUILD)
+
+$(FLOW_GDS): $(SEQUENCER_SOURCES) benches/phase_sequencer_tb.sv $(wildcard flow/*) | venv
+	sh flow/run.sh $(FLOW_BUILD)
+
+# picture of the routed sequencer for the docs (committed)
+flow-plot: $(FLOW_GDS)
+	$(KLAYOUT_PYTHON) scripts/plot_routed.py $(FLOW_GDS) doc/sequencer_layout.png
 
 # Python for the measurements, tests and plots
 venv: $(VENV)/.done

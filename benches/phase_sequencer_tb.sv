@@ -7,6 +7,10 @@ module phase_sequencer_tb;
     localparam int LEAD_CYCLES = 3;
     localparam int PERIOD = 1000;
 
+    // Outputs are read this long after reset is asserted. Zero would race the routed
+    // netlist's flops, whose cell models switch 1 ns after their reset (UNIT_DELAY).
+    localparam int SETTLE = 10;
+
     logic       clk = 1'b0;
     logic       rst_n;
     logic       start = 1'b0;
@@ -14,7 +18,12 @@ module phase_sequencer_tb;
     logic [7:0] gap = 8'd0;
     logic       cat_en, ano_en, ret_en, busy;
 
+    // The routed netlist has LEAD_CYCLES fixed at its default, which equals ours
+`ifdef ROUTED
+    phase_sequencer dut (
+`else
     phase_sequencer #(.LEAD_CYCLES(LEAD_CYCLES)) dut (
+`endif
         .clk(clk), .rst_n(rst_n), .start(start), .width(width), .gap(gap),
         .cat_en(cat_en), .ano_en(ano_en), .ret_en(ret_en), .busy(busy)
     );
@@ -140,7 +149,7 @@ module phase_sequencer_tb;
         repeat (cycles - 1) @(negedge clk);
         #(PERIOD / 8);
         rst_n = 1'b0;
-        #1;
+        #SETTLE;
         count_unknown();
         compare("reset");
         #(PERIOD / 8);
@@ -154,7 +163,7 @@ module phase_sequencer_tb;
         // Power-on reset with start held high. rst_n leaves x after 1 ns, so the flops see an edge.
         start = 1'b1;
         #1 rst_n = 1'b0;
-        #1;
+        #SETTLE;
         count_unknown();
         compare("power-on");
         #(3 * PERIOD);

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches
+from . import benches, flow
 from .data import MeasurementError
 
 BENCHES = {
@@ -20,6 +20,7 @@ BENCHES = {
     "startup": benches.startup,
     "standby": benches.standby,
     "pulse_train": benches.pulse_train,
+    "flow": flow.figures,
 }
 
 

@@ -1,0 +1,9 @@
+# Timing repair against port delays taken from the built tree
+
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
