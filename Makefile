@@ -15,7 +15,7 @@ CROSSINGS_JOBS ?= 4
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells layout layout-plot venv test pytest signoff pulse crossings clean
+.PHONY: all rtl cells layout layout-plot model venv test pytest signoff pulse crossings linearity clean
 
 all: rtl
 
@@ -26,6 +26,19 @@ $(RTL_BUILD)/phase_sequencer.vvp: $(SEQUENCER_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s phase_sequencer -o $@ $(SEQUENCER_SOURCES)
 
 $(RTL_BUILD):
+	mkdir -p $@
+
+# behavioural model for ngspice
+# generic CPU so that the library runs on any x86-64 host, not only the one that built it
+OPENVAF ?= openvaf
+MODEL_BUILD = $(BUILD)/model
+
+model: $(MODEL_BUILD)/stim_channel.osdi
+
+$(MODEL_BUILD)/stim_channel.osdi: models/stim_channel.va | $(MODEL_BUILD)
+	$(OPENVAF) --target_cpu generic -o $@ models/stim_channel.va
+
+$(MODEL_BUILD):
 	mkdir -p $@
 
 # generated netlists
@@ -67,7 +80,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl cells layout venv
+signoff: rtl cells layout model venv
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -89,6 +102,23 @@ crossings: rtl cells layout venv
 	@start=$$(date +%s); \
 	signoff run -j $(CROSSINGS_JOBS) crossings/maastim_crossings.toml 2>&1 | tee $(BUILD)/crossings.log; \
 	echo "wall time of crossings/maastim_crossings.toml: $$(( $$(date +%s) - start )) s" | tee -a $(BUILD)/crossings.log
+
+# DAC linearity of every code over mismatch samples at each corner, from the model fitted
+# to each sample of the dnl bench (writes doc/linearity.md and doc/linearity.png)
+# The pipe into tee keeps make going on a missed row, because the misses are the record.
+SAMPLES ?= 100
+LINEARITY_CORNERS = tt ss_cold ff_hot
+LINEARITY_JOBS ?= 4
+LINEARITY_BUILD = $(BUILD)/linearity
+
+linearity: cells layout model venv
+	@rm -rf $(LINEARITY_BUILD) && mkdir -p $(LINEARITY_BUILD)
+	@for corner in $(LINEARITY_CORNERS); do \
+	  signoff sim -j $(LINEARITY_JOBS) signoff/maastim.toml dnl --samples $(SAMPLES) --corner $$corner \
+	    --out $(LINEARITY_BUILD)/$$corner 2>&1 | tee $(LINEARITY_BUILD)/$$corner.log; \
+	done
+	PYTHONPATH=. $(PYTHON) scripts/linearity.py --runs $(LINEARITY_BUILD) --samples $(SAMPLES) \
+	  --corners $(LINEARITY_CORNERS) --doc doc/linearity.md --plot doc/linearity.png
 
 clean:
 	rm -rf $(BUILD)
