@@ -1,9 +1,4 @@
-"""Command bench `model`: block benches, the fitted Verilog-A model, and the model against
-the transistor channel at the same corner.
-
-Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
-set. Only the figures go to stdout.
-"""
+"""Command bench model: block benches, the model fitted to them, then model against transistors."""
 
 import math
 import os
