@@ -22,8 +22,8 @@ ROW_NETLIST = {
     "model_agreement": f"model against the transistors ({CHANNEL})",
     "model_full_scale_cat": "model",
     "model_full_scale_ano": "model",
-    "flow_routed_bench": "routed netlist in Icarus",
-    "flow_routed_reset": "routed netlist in Icarus",
+    "routed_sequencer_bench": "routed netlist in Icarus",
+    "routed_sequencer_reset": "routed netlist in Icarus",
 }
 PHASES = [("standby", "standby"), ("cat", "cathodic"), ("gap", "gap"), ("ano", "anodic")]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
