@@ -136,8 +136,12 @@ crossings).
      - The planted mirror-width fault moves the model and the transistors together, so
        model_agreement still passes.
      - low
-     - Open: the model is not written yet (signoff/pending lists it).
-     - the model's own full-scale row and a second mirror_width fault entry, when the model lands
+     - The model bench also prints the model's own full-scale current in each phase and the
+       mirror gain that it used, and rows of our own hold those currents to the full_scale limits.
+       The mirror_width fault has two entries, one on full_scale and one on the model's anodic row.
+     - faults check: mirror_width_full_scale (full_scale) and mirror_width_model
+       (model_full_scale_ano). On a scratch copy at tt both read 360.20 uA and the mirror gain
+       0.901, while model_agreement still read 0.0001 %
    * - 18
      - The first mended window latch held the output cut closed until ret_en rose. When the
        return switch then closed, 2 us after the anodic edge, the output cascode's source

@@ -66,3 +66,7 @@ Tried, both at the default reltol: a shorter window tail (L 2 and 1 in ano_held)
 ## Planted mirror fault stopped applying
 
 After the steering and mirror instances gained ports, the first whole run reported the mirror_cascode_bias fault as an error: its patch no longer matched cells/stim_channel.spice (1 of 1 hunk failed). The patch was made again against the new instance lines, with the same change (the mirror cascodes on vcn), and the faults check then caught it on output_flatness.
+
+## Reset check on the routed sequencer
+
+The sequencer testbench read the outputs 1 ns after asserting reset. On the routed netlist, with the PDK's functional cell models and their 1 ns unit delay on the flip-flops, that read raced the flops and gave 7 failures and 4 unknown outputs. The testbench now reads the outputs 10 ns after reset is asserted. No clock edge falls in those 10 ns, so the check still shows that reset acts without a clock, and the RTL and the routed netlist both pass it.
