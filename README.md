@@ -2,6 +2,8 @@
 
 maastim is one biphasic current-stimulator channel for an implantable vestibular prosthesis, built at transistor level in SKY130. An 8-bit binary current DAC of nfet_01v8 unit cells sets the amplitude, up to 400 uA, and a high-voltage steering pair delivers it to the electrode as a cathodic phase, an interphase gap and an anodic phase from a 4.5 to 5.5 V compliance supply. Between pulses the DAC current keeps flowing into a low-voltage dummy load (partial current steering), so a phase starts without a charge-up transient. The technique follows "A CMOS Neural Interface for a Multichannel Vestibular Prosthesis" (IEEE Transactions on Biomedical Circuits and Systems, 2016), section II.A.
 
+The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, application notes, the electrical characteristics over corners and mismatch, and the main curves.
+
 ## Block diagram
 
 ```
@@ -39,6 +41,8 @@ maastim is one biphasic current-stimulator channel for an implantable vestibular
 | supply_guard | cells/supply_guard.spice | holds every shifter low until vdd is valid |
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, cathodic, gap, anodic and tail from latched width and gap |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
+| stim_channel model | models/stim_channel.va | Verilog-A model of the analog top for OpenVAF, with its parameters taken from block benches at each corner |
+| sequencer flow | flow/ | the sequencer through the PDK's stock OpenROAD flow on sky130hd, slow and fast corners |
 
 ## Ports
 
@@ -62,7 +66,7 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 3435d6b, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic).
+Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 6abacb0, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic). The datasheet's electrical characteristics give every row with its typical figure, made from the same run's values.csv.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -72,10 +76,13 @@ Every figure below comes from the spec tables of one `.ci/run` on a clean clone 
 | Settling at the four phase edges | at most 1 us | 0.035 us | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
 | Charge imbalance at 120 uA, 10 mismatch samples a corner | at most 3 % | 0.885 % | ss_cold, sample 1 | extracted dac_array, other blocks schematic |
 | Standby current at code 0 | at most 40 uA | 11.7 uA | tt | extracted dac_array, other blocks schematic |
+| Model full scale against the transistors, each phase | at most 1 % | 0.0016 % | ss_cold, anodic | model, and extracted dac_array with other blocks schematic |
 | Whole channel with sequencer, charge error per phase, tt | at most 3 % | 0.071 % | tt | extracted dac_array, other blocks schematic, sequencer RTL |
 | Whole channel with sequencer, charge error per phase | at most 6 % | 0.097 % | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
 | Peak electrode current at power-up, either order | at most 4 uA | 0.33 uA | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
 | Sequencer bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
+| Routed sequencer, worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 797.2 / 0.130 ns | hold at the fast corner | routed sequencer (the flow's own timing) |
+| Routed sequencer, routing DRC, antenna and unrouted nets | 0 | 0 | | routed sequencer |
 | INL (stretch) | at most 1 LSB | 0.014 LSB | tt | extracted dac_array, other blocks schematic |
 | Node D margin over the array drains in standby (own row) | at least 0.2 V | 0.257 V | ss_cold | extracted dac_array, other blocks schematic |
 | vbn at power-up with iref on (own row) | at most 1.95 V | 1.07 V | ss_cold, vcc 5.5 V | extracted dac_array, other blocks schematic |
@@ -84,11 +91,11 @@ Every figure below comes from the spec tables of one `.ci/run` on a clean clone 
 | Blocking-capacitor drift in a pulse train (own row) | at most 0.2 mV | 0.106 mV | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
 | Charge left by one pulse, codes 1, 16, 77 and 255 (own row) | at most 1 pC | 0.953 pC | ff_hot, code 255 | extracted dac_array, other blocks schematic |
 | Charge left by one pulse at 70 C, code 255 (own row) | at most 1 pC | 2.17 pC, unmet | ss_cold at 70 C | extracted dac_array, other blocks schematic |
+| Model full-scale current, each phase (own rows) | 380 to 420 uA | 399.77 uA | ss_cold, cathodic | model |
+| Routed sequencer bench mismatches / unknown outputs after reset (own rows) | 0 / 0 | 0 / 0 | Icarus | routed netlist, PDK functional cell models |
 | Array alone, full scale into node D at 1 V (dac_array configuration) | 380 to 420 uA | 399.74 to 399.76 uA | all three corners | extracted dac_array |
-| Model against transistors | at most 1 % | not measured | model not written | |
-| Sequencer flow slack and violations | at least 0 ns, 0 | not measured | flow not run | |
 
-The dac_array configuration in the same run passed KLayout's and Magic's DRC with no error, netgen LVS (the circuits match uniquely) and capacitance extraction, and its planted group-bus fault was caught by LVS. The drawn array is 11853 um2.
+The dac_array configuration in the same run passed KLayout's and Magic's DRC with no error, netgen LVS (the circuits match uniquely) and capacitance extraction, and its planted group-bus fault was caught by LVS. The drawn array is 11853 um2. All four planted faults of signoff/maastim.toml were caught: the skipped gap by the sequencer bench, the mirror cascode bias by output_flatness, and the 10 % narrow mirror output device both by full_scale and by the model's own anodic full-scale row.
 
 The charge-left rows are our own aim for the charge that one pulse leaves on the blocking capacitor (1 pC is 0.025 % of a full-scale 10 us phase). The row at 70 C is unmet and listed in signoff/pending, as are two skew crossings (see Corner crossings and the design failure notes).
 
@@ -96,7 +103,17 @@ In the whole-channel run at tt the supply currents at code 255 were 399.7 uA fro
 
 ![One pulse of the whole channel at tt](doc/pulse.png)
 
-The plot is drawn by scripts/plot_pulse.py from the channel bench's data of the same run.
+The plot is drawn by scripts/plot_datasheet.py from the channel bench's data of the same run.
+
+## Model
+
+models/stim_channel.va is a Verilog-A model of the analog top for OpenVAF (`make model`). Its DAC current is the sum of the eight group currents, each group scaled from the unit current by its own gain, and the anodic source is the mirror gain times that current, tabled at nine currents. The model bench (python3 -m maastim.model_bench) fits it at each corner from block benches alone (the array with its cascodes and bias, the anodic mirror, the steering switch and the return switch) and compares its full scale in each phase with the transistor channel under the same conditions. Records too long for CI use it: `make linearity` ran the dnl bench for 100 mismatch samples at each corner, fitted the model to each sample and swept all 256 codes. The worst DNL was 0.433 LSB (ss_cold, sample 64) and the worst INL 0.501 LSB (ss_cold, anodic, sample 91). The record is [Linearity over mismatch](doc/linearity.md).
+
+## Routed sequencer
+
+flow/run.sh takes the sequencer through the PDK's stock OpenROAD flow on sky130hd (ORFS, slow and fast Liberty in one run, 5 % derate, 1 MHz) to a routed and finished design, prints its slack and violations from the flow's final reports, and runs the sequencer testbench on the routed netlist in Icarus. The slack is the flow's own timing with its own parasitics, since the sequencer has no configuration of kind block. No DRC or LVS of the sequencer's GDS is run (the flow's make lvs fails as installed). The die is 70.4 um square.
+
+![The routed sequencer](doc/sequencer_layout.png)
 
 ## Drawn array
 
@@ -120,28 +137,34 @@ On a fresh machine, with ngspice, Icarus Verilog, Magic and signoff installed, t
 
 | Command | What it does |
 |---|---|
-| `make pulse` | builds the sequencer for d_cosim and a Python venv, runs the whole channel with its sequencer at tt (one pulse, code 255, 100 us phases, 10 us gap), prints the pulse figures and writes build/pulse.png |
 | `make test` | runs the measurement tests (pytest), draws the array, and then `signoff run` on each configuration in signoff/, printing each one's wall time and the pending list |
 | `make layout` | draws dac_array in Magic into build/layout/dac_array.gds (`make layout-plot` renders its picture) |
+| `make model` | compiles models/stim_channel.va with OpenVAF into build/model |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 2 minutes on two cores); `make flow-plot` redraws doc/sequencer_layout.png |
+| `make linearity` | runs the dnl bench for 100 mismatch samples at each corner and writes the model's record of every code, doc/linearity.md and doc/linearity.png (31 minutes with four jobs on a2d6089) |
+| `make datasheet RUN=... LABEL=...` | remakes the datasheet's tables and curves from one run of signoff/maastim.toml |
 | `make crossings` | runs the channel's rows once at nine corner crossings, outside CI, and writes build/crossings.log; scripts/crossings_table.py turns one run into the Corner crossings record |
 
 CI (.ci/run) installs the system and Python packages and runs `make test`.
 
 ## Bench run times
 
-Seconds per run in the CI run above, from each run's deck to the end of its log, with eight runs sharing eight cores. signoff/maastim.toml took 849 s of wall time, faults included, and signoff/dac_array.toml 14 s. The whole `.ci/run`, with the venv, the tests and the layout, took 14 min 50 s.
+Seconds per run in the CI run above, from the first file of each run folder to its last, with eight runs sharing eight cores. signoff/maastim.toml took 1099 s of wall time, of which the four faults took 284 s, and signoff/dac_array.toml 19 s. The whole `.ci/run`, with the venv, the tests and the layout, took 1158 s (19 min 18 s).
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| dnl | 91 | 10 to 42 |
-| charge_balance | 30 | 7 to 16 |
-| charge_left | 15 | 12 to 22 |
-| settling | 6 | 15 to 18 |
-| startup | 6 | 12 to 15 |
-| full_scale | 3 | 2 |
-| compliance | 3 | 97 to 217 |
-| channel | 3 | 35 to 45 |
-| code_step | 3 | 27 to 41 |
-| pulse_train | 3 | 44 to 55 |
-| standby | 1 | 11 |
-| dnl_full | 1 | 339 |
+| dnl | 91 | 13 to 36 |
+| charge_balance | 30 | 9 to 13 |
+| charge_left | 15 | 13 to 18 |
+| settling | 6 | 23 to 27 |
+| startup | 6 | 13 to 17 |
+| full_scale | 3 | 2 to 4 |
+| compliance | 3 | 138 to 240 |
+| channel | 3 | 46 to 49 |
+| code_step | 3 | 32 to 37 |
+| pulse_train | 3 | 50 to 56 |
+| model | 3 | 9 to 13 |
+| standby | 1 | 13 |
+| dnl_full | 1 | 399 |
+| flow | 1 | 109 |
+| sequencer | 1 | under 1 |
