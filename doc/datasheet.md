@@ -6,12 +6,12 @@ maastim is one biphasic current-stimulator channel for an implantable vestibular
 
 - 8-bit amplitude, 1.5686 uA per LSB, 400 uA full scale, untrimmed
 - Cathodic and anodic phases of 1 to 255 clock cycles each, with a gap of 1 to 255 cycles
-- Compliance of vcc/2 +- 1.05 V at 4.5 V, with the output current flat to 0.1 % over that swing
-- Each phase edge settled to 1 % of full scale within 40 ns
-- Partial current steering: the array never switches off, so the phases carry equal charge
+- Compliance of vcc/2 +- 1.05 V at 4.5 V, with the output current within 1 % of its mid-rail value over that swing
+- Each phase edge settled to 1 % of full scale within 1 us
+- Partial current steering: the array never switches off, so each phase starts without a charge-up transient
 - Return switch of about 10 kohm from the electrode to its return in standby, to drain the blocking capacitor between pulses
 - Supply guard for either power-up order
-- Drawn common-centroid DAC array (11853 um2), checked by DRC and LVS and simulated extracted
+- Drawn common-centroid DAC array, checked by DRC and LVS and simulated extracted
 - Behavioural Verilog-A model for long records, with its parameters taken from block simulations at each corner
 
 ## Block diagram
@@ -148,13 +148,15 @@ Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) i
 
 ## Corner crossings
 
-Outside CI, every row of the channel was run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices. The record is in [Corner crossings](crossings.md).
+Outside CI, every row of the channel was run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices (`make crossings` on commit b93440c). Every row held at every crossing except the charge left by one pulse at code 255, a row of our own with a 1 pC aim: 2.17 pC at ss hot, 4.23 pC at fs hot and -1.08 pC at sf cold, all at vdd 1.62 V and vcc 4.5 V. At 70 C and the bottom of the compliance range M_dum still passes about 0.4 uA into node D in the cathodic phase. The record is in [Corner crossings](crossings.md).
 
 ## Linearity over mismatch
 
 The full 256-code linearity over 100 mismatch samples at each corner comes from the model, fed with each sample's group currents from the transistor-level dnl bench. The record is in [Linearity over mismatch](linearity.md).
 
 ## Curves
+
+The curves are drawn by scripts/plot_datasheet.py from the typical-corner runs of the same CI run as the tables (each title names it).
 
 ![One pulse at tt](pulse.png)
 
@@ -176,4 +178,4 @@ The sequencer is synthesised and routed by the PDK's stock OpenROAD flow on sky1
 
 ## Known limitation
 
-The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls below its standby level, M_dum turns fully on, and the dummy path sources several milliamperes from vdd out of the pin (9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V, code 255, from the pin_short bench). In normal use the blocking capacitor sits between the pin and the electrode, so a short on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
+The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls below its standby level, M_dum turns fully on, and the dummy path sources several milliamperes from vdd out of the pin (9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V, code 255, from the pin_short bench on commit b93440c). In normal use the blocking capacitor sits between the pin and the electrode, so a short on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
