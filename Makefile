@@ -132,6 +132,9 @@ LINEARITY_BUILD = $(BUILD)/linearity
 
 linearity: cells layout model venv
 	@rm -rf $(LINEARITY_BUILD) && mkdir -p $(LINEARITY_BUILD)
+	@head=$$(git rev-parse --short HEAD) && \
+	  if git status --porcelain --untracked-files=no | grep -q .; then head="$$head with uncommitted changes"; fi && \
+	  echo "$$head" > $(LINEARITY_BUILD)/commit
 	@for corner in $(LINEARITY_CORNERS); do \
 	  signoff sim -j $(LINEARITY_JOBS) signoff/maastim.toml dnl --samples $(SAMPLES) --corner $$corner \
 	    --out $(LINEARITY_BUILD)/$$corner 2>&1 | tee $(LINEARITY_BUILD)/$$corner.log; \

@@ -8,8 +8,8 @@ the shortest simulation that shows them (one bench at tt, with the fix taken out
 copy). Figures without a named run come from the CI run of commit bb4b5de, on the schematic.
 
 A review of the circuit as built gave cases 15 to 17. Cases 18 to 20 were found while mending
-15 and drawing the array, and cases from 21 on come from the corner crossings (see Corner
-crossings).
+15 and drawing the array. Case 21 comes from the corner crossings (see Corner crossings) and
+case 22 from the third attempt to mend it.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,18 @@ crossings).
        of the compliance range M_dum, whose gate is fixed, passes about 0.4 uA into node D in
        the cathodic phase.
      - low
-     - Not mended. A wider M_dum halved the leakage but raised ff_hot at code 255 to 1.94 pC
-       through node D's capacitance (design failure notes, charge_left at 70 C). Listed unmet in
-       signoff/pending with the figures.
+     - Not mended after three attempts (design failure notes, charge_left at 70 C). A wider
+       M_dum halved the leakage but raised ff_hot at code 255 to 1.94 pC through node D's
+       capacitance. A gate switch for M_dum removed the leakage (charge_left_hot -0.70 pC, fs_hot
+       -0.35 pC) but left ff_hot at 1.03 pC, because of case 22, so it was not kept. Listed unmet
+       in signoff/pending with the figures.
      - charge_left_hot row (code 255 at 70 C, every corner), unmet; make crossings for fs and sf
+   * - 22
+     - With the dummy leakage removed, charge_left at code 255 still spans -1.07 pC (sf, 0 C,
+       vcc 4.5 V) to +1.03 pC (ff_hot, vcc 5.5 V). The anodic mirror's gain follows the
+       electrode voltage through its output cascode (+0.035 % at ff_hot, where the electrode sits
+       0.6 V below the mirror input, and -0.0075 % at sf_cold), about 1.7 pC of the 2.1 pC spread.
+     - medium
+     - Open. The mirror's output resistance must rise in both branches before the gate switch
+       of case 21 can land.
+     - charge_left row at ff_hot, charge_left_hot row, make crossings (fs_hot, sf_cold)

@@ -162,6 +162,10 @@ The curves are drawn by scripts/plot_datasheet.py from the typical-corner runs o
 
 ![DNL and INL against code at tt](dnl_inl.png)
 
+![DNL and INL of every code over 100 mismatch samples a corner, with the worst sample, from the model](linearity.png)
+
+The second linearity plot is drawn by scripts/linearity.py from the model fitted to each sample of the dnl bench (make linearity, simulations at commit a2d6089).
+
 ![Output current against electrode voltage](compliance.png)
 
 ![Cathodic rising edge](settling_edge.png)

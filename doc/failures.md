@@ -63,6 +63,19 @@ The first `make crossings` (commit e6ba50e, default reltol, so about 0.7 pC eith
 
 Tried, both at the default reltol: a shorter window tail (L 2 and 1 in ano_held) moved fs_hot only from 4.33 to 4.00 pC. M_dum three times wider (W 600, with its bias replica) cut the leakage to 0.24 uA and gave fs_hot 2.52 pC and ss_hot 0.75 pC, but node D's extra capacitance raised ff_hot at code 255 to 1.94 pC, so it was taken out. The slow-hot case is kept as the charge_left_hot row (code 255, 70 C at every corner) and listed as unmet with its figure. fs_hot and sf_cold, which no locked corner reaches with `at`, are listed in signoff/pending. A real fix needs M_dum turned further off during a phase without letting node D float at the edges.
 
+A third attempt switched M_dum's gate. A new cell, dummy_gate, sat between bias's vdum and steer's vdum port: an inverter supplied from vdum (pfet_g5v0d10v5 10/0.5 in its own well at vdum, nfet_g5v0d10v5 2/0.5 to vss), driven by a new nonoverlap output. That output rose once a phase was requested and either switch had been driven for one slow stage, and fell with the enable. Both switches then stayed driven until a second, shared slow stage showed the gate back at vdum, and the other phase's enable cleared that hold, because a DC operating point could otherwise latch it. In the transient the gate left vdum 13 to 24 ns after the switch gate passed 3.5 V and was back 12 to 21 ns before the switch gate fell through 3 V, at tt, ss_cold, ff_hot, ss at 70 C, fs_hot and sf_cold. M_dum's cathodic current at fs_hot fell from 0.47 uA to below 1 fA. Restoring the gate dropped vdum by 65 to 78 mV, and node D ended each phase up to 0.11 V below its standby level for about 0.2 us. The charge_left figures at code 255 (signoff sim, reltol 1e-4, extracted dac_array, other blocks schematic, on fc02650 with the change applied):
+
+| Run | Before | With the gate switch |
+|---|---|---|
+| ss_cold at 70 C (charge_left_hot) | 2.17 pC | -0.70 pC |
+| fs_hot crossing | 4.23 pC | -0.35 pC |
+| sf_cold crossing | -1.08 pC | -1.07 pC |
+| ss_cold | -0.70 pC | -0.92 pC |
+| ff_hot | 0.95 pC | 1.03 pC |
+| ff_hot_rc_high crossing | 0.97 pC | 1.05 pC |
+
+Every other bench of the channel stayed within its row at tt, ss_cold and ff_hot (dnl and charge_balance with two samples only). The change was not kept, because charge_left at ff_hot, code 255, went above 1 pC. Copies of the deck that save device currents split the code-255 figure into its parts. Without the leakage it spans -1.07 to +1.08 pC, and about 1.7 pC of that spread is the anodic mirror's gain. The output cascode passes part of the electrode voltage on to the main device. At ff_hot the electrode sits 0.6 V below the mirror input, the output device gets 4.8 mV more Vsd, and the gain is 0.035 % high. At sf_cold the electrode sits 0.13 V above it and the gain is 0.0075 % low. The earlier ff_hot margin came from the anodic switch opening 0.23 ns before the cathodic one, which the shared end stage removed. A longer cascode alone does not close the gap: L 1.5 and 2 move the cascode source by 3.6 and 3.3 mV for a 0.6 V drain step, against 4.8 mV at L 1 (DC sweep at 400 uA, ff_hot). The mirror's output resistance must rise in both branches (a second cascode, or a regulated cascode with its own stability check) before the dummy gate switch can land.
+
 ## Planted mirror fault stopped applying
 
 After the steering and mirror instances gained ports, the first whole run reported the mirror_cascode_bias fault as an error: its patch no longer matched cells/stim_channel.spice (1 of 1 hunk failed). The patch was made again against the new instance lines, with the same change (the mirror cascodes on vcn), and the faults check then caught it on output_flatness.
