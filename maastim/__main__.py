@@ -1,13 +1,12 @@
 """Command line: python3 -m maastim BENCH [--dir FOLDER] prints the bench's figures."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 from . import benches, flow
-from .data import MeasurementError
+from .data import MeasurementError, check_finite, print_figures
 
 BENCHES = {
     "dnl": benches.dnl,
@@ -70,16 +69,12 @@ def main(argv: list[str] | None = None) -> int:
             figures = benches.charge_left(folder, args.capacitance_uf)
         else:
             figures = BENCHES[args.bench](folder)
-        # Check every figure before printing any, because a non-finite one means bad data
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
+        check_finite(figures)
     except MeasurementError as error:
         print(f"maastim {args.bench}: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

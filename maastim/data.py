@@ -1,5 +1,6 @@
 """Reader for the tables that the ngspice benches write with wrdata."""
 
+import math
 from collections.abc import Iterable
 from pathlib import Path
 
@@ -10,17 +11,22 @@ class MeasurementError(ValueError):
     """Bench data that no figure may be computed from."""
 
 
+def read_text(path: Path) -> str:
+    """A bench file's whole text, or a MeasurementError that names it."""
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read the file ({error})") from None
+
+
 def read_table(path, columns: Iterable[str]) -> dict[str, np.ndarray]:
     """Return the named columns of a wrdata file (written with wr_vecnames) as float arrays."""
     path = Path(path)
     columns = list(columns)
 
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read the file ({error})") from None
+    text = read_text(path)
 
     # skip blank lines
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
@@ -70,3 +76,16 @@ def _is_number(field: str) -> bool:
     except ValueError:
         return False
     return True
+
+
+def check_finite(figures) -> None:
+    """Fail on any non-finite figure, which means bad data, before any figure is printed."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} came out as {value}")
+
+
+def print_figures(figures) -> None:
+    """The 'name = number' lines that signoff reads."""
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from .data import MeasurementError
+from .data import MeasurementError, read_text
 
 CORNERS = ("slow", "fast")
 
@@ -15,12 +15,7 @@ AGREEMENT_NS = 1e-3
 class Metrics:
     def __init__(self, path: Path):
         self.path = path
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise MeasurementError(f"{path}: file not found") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise MeasurementError(f"{path}: cannot read the file ({error})") from None
+        text = read_text(path)
         try:
             self.values = json.loads(text)
         except json.JSONDecodeError as error:

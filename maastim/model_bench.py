@@ -1,12 +1,11 @@
 """Command bench model: block benches, the model fitted to them, then model against transistors."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 from . import model, spice
-from .data import MeasurementError
+from .data import MeasurementError, check_finite, print_figures
 
 # loaded into every ngspice run by the configuration's [spice] osdi
 OSDI = Path("build/model/stim_channel.osdi")
@@ -72,15 +71,12 @@ def main() -> int:
                 behaviour, ["idd_idle_ua", "icc_idle_ua", "icc_ano_ua"], "model_full_scale"
             ).items()
         ]
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
+        check_finite(figures)
     except (MeasurementError, OSError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossings_table import margin
+
 BEGIN = "<!-- begin generated tables -->"
 END = "<!-- end generated tables -->"
 
@@ -58,16 +60,6 @@ def load_values(path):
     if not values:
         sys.exit(f"{path}: no values")
     return values
-
-
-def margin(value, low, high):
-    """Distance inside the limits, negative when outside."""
-    sides = []
-    if low is not None:
-        sides.append(value - low)
-    if high is not None:
-        sides.append(high - value)
-    return min(sides)
 
 
 def number(value):
