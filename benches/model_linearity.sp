@@ -40,6 +40,7 @@ rren 0 ret_en 1k
 ndut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret maastim_channel
 
 .control
+* Outside signoff no .spiceinit loads the model, so the deck loads it itself.
 pre_osdi $ROOT/build/model/stim_channel.osdi
 save vhold#branch
 

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .data import MeasurementError
+from .data import MeasurementError, read_text
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -66,10 +66,7 @@ def check_log(path: Path) -> None:
 
 def printed(path: Path) -> dict[str, list[float]]:
     """Every 'name = number' line of a log, in order, by name."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: file not found") from None
+    text = read_text(Path(path))
     values: dict[str, list[float]] = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = PRINTED.match(line)

@@ -3,12 +3,14 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 from crossings_table import margin
+
+from maastim.data import MeasurementError
+from maastim.spice import printed
 
 BEGIN = "<!-- begin generated tables -->"
 END = "<!-- end generated tables -->"
@@ -28,7 +30,6 @@ ROW_NETLIST = {
     "routed_sequencer_reset": "routed netlist in Icarus",
 }
 PHASES = [("standby", "standby"), ("cat", "cathodic"), ("gap", "gap"), ("ano", "anodic")]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def load_config(path, rows=None, corners=None):
@@ -118,30 +119,16 @@ def electrical_table(rows, values):
     return lines
 
 
-def read_figures(path):
-    """The 'name = number' lines of a post script's log, every value under its name."""
-    figures = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        sys.exit(f"{path}: cannot read ({error})")
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                figures.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                sys.exit(f"{path}: unreadable figure line {line!r}")
-    return figures
-
-
 def supply_table(run, corners):
     lines = [
         "| Corner | Phase | From vdd (uA) | From vcc (uA) |",
         "|---|---|---|---|",
     ]
     for corner in corners:
-        figures = read_figures(Path(run) / "spec" / "channel" / corner / "post.log")
+        try:
+            figures = printed(Path(run) / "spec" / "channel" / corner / "post.log")
+        except MeasurementError as error:
+            sys.exit(f"channel bench at {corner}: {error}")
         for key, phase in PHASES:
             try:
                 idd = figures[f"idd_{key}_ua"][0]

@@ -107,11 +107,11 @@ The plot is drawn by scripts/plot_datasheet.py from the channel bench's data of 
 
 ## Model
 
-models/stim_channel.va is a Verilog-A model of the analog top for OpenVAF (`make model`). Its DAC current is the sum of the eight group currents, each group scaled from the unit current by its own gain, and the anodic source is the mirror gain times that current, tabled at nine currents. The model bench (python3 -m maastim.model_bench) fits it at each corner from block benches alone (the array with its cascodes and bias, the anodic mirror, the steering switch and the return switch) and compares its full scale in each phase with the transistor channel under the same conditions. Records too long for CI use it: `make linearity` ran the dnl bench for 100 mismatch samples at each corner, fitted the model to each sample and swept all 256 codes. The worst DNL was 0.433 LSB (ss_cold, sample 64) and the worst INL 0.501 LSB (ss_cold, anodic, sample 91). The record is [Linearity over mismatch](doc/linearity.md).
+models/stim_channel.va is a Verilog-A model of the analog top for OpenVAF (`make model`). Its DAC current is the sum of the eight group currents, each group scaled from the unit current by its own gain, and the anodic source is the mirror gain times that current, tabled at nine currents. The model bench (python3 -m maastim.model_bench) fits it at each corner from block benches alone (the array with its cascodes and bias, the anodic mirror, the steering switch and the return switch) and compares its full scale in each phase with the transistor channel under the same conditions. Records too long for CI use it: `make linearity` ran the dnl bench (extracted dac_array, other blocks schematic) for 100 mismatch samples at each corner on commit a2d6089, fitted the model to each sample and swept all 256 codes. The model's worst DNL was 0.433 LSB (ss_cold, sample 64) and the worst INL 0.501 LSB (ss_cold, anodic, sample 91). The record is [Linearity over mismatch](doc/linearity.md).
 
 ## Routed sequencer
 
-flow/run.sh takes the sequencer through the PDK's stock OpenROAD flow on sky130hd (ORFS, slow and fast Liberty in one run, 5 % derate, 1 MHz) to a routed and finished design, prints its slack and violations from the flow's final reports, and runs the sequencer testbench on the routed netlist in Icarus. The slack is the flow's own timing with its own parasitics, since the sequencer has no configuration of kind block. No DRC or LVS of the sequencer's GDS is run (the flow's make lvs fails as installed). The die is 70.4 um square.
+flow/run.sh takes the sequencer through the PDK's stock OpenROAD flow on sky130hd (ORFS, slow and fast Liberty in one run, 5 % derate, 1 MHz) to a routed and finished design, prints its slack and violations from the flow's final reports, and runs the sequencer testbench on the routed netlist in Icarus. The slack is the flow's own timing with its own parasitics, since the sequencer has no configuration of kind block. No DRC or LVS of the sequencer's GDS is run (the flow's make lvs fails as installed). In the CI run of b599cbf the die was 70.4 um square (4960 um2) with the cells at 55 % utilization.
 
 ![The routed sequencer](doc/sequencer_layout.png)
 
@@ -133,7 +133,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Running
 
-On a fresh machine, with ngspice, Icarus Verilog, Magic and signoff installed, these commands do everything:
+On a fresh machine, with ngspice, Icarus Verilog, Magic, OpenVAF, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), KLayout and signoff installed, these commands do everything:
 
 | Command | What it does |
 |---|---|

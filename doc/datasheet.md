@@ -73,7 +73,7 @@ ano_en    ____________________________________|‾‾‾‾‾‾‾‾‾‾‾
 state      standby| lead-in   | cathodic  |  gap  |  anodic   |tail|standby
 ```
 
-Between the sequencer and the switches, the nonoverlap block keeps the steering switches apart and the return switch off around every phase. Both steering switches wait on the same slow stage (about 14 ns at tt), the anodic mirror's output cut closes before M_ano turns on and opens about 2 ns after it turns off, and the return switch closes only after the channel has been quiet for a while. The level shifters take each drive to 0/vcc.
+Between the sequencer and the switches, the nonoverlap block keeps the steering switches apart and the return switch off around every phase. Both steering switches wait on the same slow stage, so they conduct equally long, the anodic mirror's output cut closes before M_ano turns on and opens shortly after it turns off, and the return switch closes only after the channel has been quiet for a while. The level shifters take each drive to 0/vcc.
 
 ## Application notes
 
