@@ -66,7 +66,7 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 6abacb0, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic). The datasheet's electrical characteristics give every row with its typical figure, made from the same run's values.csv. A later `.ci/run` on a clean clone of b599cbf, which changed only scripts and documents, passed in 1202 s with the same verdicts, and its values.csv gave the same datasheet tables.
+Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 6abacb0, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic). The datasheet's electrical characteristics give every row with its typical figure, made from the same run's values.csv. Later `.ci/run`s on clean clones of b599cbf and 079d054, which changed only scripts and documents, passed in 1202 s and 1196 s with the same verdicts, and the values.csv of each gave the same datasheet tables.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
