@@ -54,11 +54,14 @@ LAYOUT_BUILD = $(BUILD)/layout
 
 layout: $(LAYOUT_BUILD)/dac_array.gds
 
-$(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl
+$(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl | $(LAYOUT_BUILD)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(LAYOUT_BUILD).log 2>&1 \
 	  || { tail -20 $(LAYOUT_BUILD).log; exit 1; }
 	@test -s $@ || { tail -20 $(LAYOUT_BUILD).log; echo "magic wrote no $@"; exit 1; }
+
+$(LAYOUT_BUILD):
+	mkdir -p $@
 
 # picture of the array for the docs (committed), needs the klayout Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
