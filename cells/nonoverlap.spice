@@ -1,10 +1,13 @@
 * break-before-make sequencing of the switch enables
-.subckt nonoverlap cat_en ano_en ret_en cat_o ano_o pu_o park_o ret_o vdd vss
+.subckt nonoverlap cat_en ano_en ret_en cat_o ano_o pu_o park_o ret_o dg_off vdd vss
 
 * Each *_slow node discharges a gate capacitor through a long nfet. The inverter after it
 * therefore follows its input up about 14 ns late and down at once. Every switch waits
 * on such a stage from each switch it must not overlap, and both steering switches wait
 * on exactly one such stage after their own request, so that they conduct equally long.
+* M_dum's gate is pulled off (dg_off) one slow stage after a switch is driven, and a switch
+* stays driven for one slow stage after dg_off falls, so node D never floats and each
+* switch waits one stage at either edge.
 
 * any phase requested
 xp_active_b1 active_b1 cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
@@ -61,13 +64,21 @@ xc_cat_ready_slow vss cat_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=
 xp_cat_ready cat_ready cat_ready_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_cat_ready cat_ready cat_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* cathodic switch
-xp_cat_b1 cat_b cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_cat_b2 cat_b cat_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_cat_b3 cat_b ano_idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xn_cat_b1 cat_b cat_en cat_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_cat_b2 cat_b1 cat_ready cat_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_cat_b3 cat_b2 ano_idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+* Cathodic switch, and its hold while M_dum's gate returns. The hold is cleared by the
+* anodic enable, because a DC operating point could otherwise latch it on in an anodic phase.
+* cat_b = not (cat_en and cat_ready and ano_idle, or cat_o and dg_busy and not ano_en)
+xp_cat_b1 cat_b1 cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_cat_b2 cat_b1 cat_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_cat_b3 cat_b1 ano_idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_cat_b4 cat_b cat_o cat_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_cat_b5 cat_b dg_busy cat_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_cat_b6 cat_b ano_en_b cat_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xn_cat_b1 cat_b cat_en cat_b2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_cat_b2 cat_b2 cat_ready cat_b3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_cat_b3 cat_b3 ano_idle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_cat_b4 cat_b cat_o cat_b4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_cat_b5 cat_b4 dg_busy cat_b5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_cat_b6 cat_b5 ano_en_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
 xp_cat_o cat_o cat_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_cat_o cat_o cat_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -118,13 +129,20 @@ xc_pu_ready_slow vss pu_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.
 xp_pu_ready pu_ready pu_ready_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_pu_ready pu_ready pu_ready_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* anodic switch
-xp_ano_b1 ano_b ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_ano_b2 ano_b pu_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xp_ano_b3 ano_b cat_idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
-xn_ano_b1 ano_b ano_en ano_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_ano_b2 ano_b1 pu_ready ano_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_ano_b3 ano_b2 cat_idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+* Anodic switch, and its hold while M_dum's gate returns, cleared by the cathodic enable
+* ano_b = not (ano_en and pu_ready and cat_idle, or ano_o and dg_busy and not cat_en)
+xp_ano_b1 ano_b1 ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_ano_b2 ano_b1 pu_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_ano_b3 ano_b1 cat_idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_ano_b4 ano_b ano_o ano_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_ano_b5 ano_b dg_busy ano_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xp_ano_b6 ano_b cat_en_b ano_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-high stack
+xn_ano_b1 ano_b ano_en ano_b2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_ano_b2 ano_b2 pu_ready ano_b3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_ano_b3 ano_b3 cat_idle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_ano_b4 ano_b ano_o ano_b4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_ano_b5 ano_b4 dg_busy ano_b5 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
+xn_ano_b6 ano_b5 cat_en_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-high series stack
 xp_ano_o ano_o ano_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_ano_o ano_o ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -139,4 +157,40 @@ xn_ano_idle ano_idle ano_idle_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xp_ano_held ano_held ano_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
 xn_ano_held ano_held ano_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: about 2 ns at tt, which centres charge_left over the corners
 xc_ano_held vss ano_held vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
+
+* enables inverted, for the holds
+xp_cat_en_b cat_en_b cat_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_cat_en_b cat_en_b cat_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_ano_en_b ano_en_b ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_ano_en_b ano_en_b ano_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* a steering switch driven
+xp_sw_on_b1 sw_on_b1 cat_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
+xp_sw_on_b2 sw_on_b ano_o sw_on_b1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
+xn_sw_on_b1 sw_on_b cat_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xn_sw_on_b2 sw_on_b ano_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xp_sw_on sw_on sw_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_sw_on sw_on sw_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* switch driven for a while; its slow node is the active-low input of dg_off
+xp_sw_slow sw_slow sw_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
+xn_sw_slow sw_slow sw_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: about 14 ns at tt
+xc_sw_slow vss sw_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
+
+* dg_off = not (sw_slow or active_b): falls at once with the enable
+xp_dg_off1 dg_off1 sw_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
+xp_dg_off2 dg_off active_b dg_off1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
+xn_dg_off1 dg_off sw_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xn_dg_off2 dg_off active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel, minimum
+xp_dg_off_b dg_off_b dg_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_dg_off_b dg_off_b dg_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* dummy gate away from vdum, and for a slow stage after it is released
+xp_dg_busy_slow dg_busy_slow dg_off_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast recharge
+xn_dg_busy_slow dg_busy_slow dg_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: about 14 ns at tt
+xc_dg_busy_slow vss dg_busy_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF of gate
+xp_dg_busy_b dg_busy_b dg_busy_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_dg_busy_b dg_busy_b dg_busy_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp_dg_busy dg_busy dg_busy_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
+xn_dg_busy dg_busy dg_busy_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends

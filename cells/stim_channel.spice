@@ -7,12 +7,13 @@ xarray d0 d1 d2 d3 d4 d5 d6 d7 dref iref vss dac_array
 xcascode d0 d1 d2 d3 d4 d5 d6 d7 dref code0 code1 code2 code3 code4 code5 code6 code7 vcn iref nd vdd vss dac_cascode
 
 * steering, anodic mirror, electrode return
-xsteer nd elec mi vdum vcp cat_g ano_g vdd vss steer
+xsteer nd elec mi dg vcp cat_g ano_g vdd vss steer
+xdgate dg_off dg vdum vss dummy_gate
 xmirror mi elec vcp pu_g park iref vcc vss anodic_mirror
 xreturn elec ret ret_g vss return_switch
 
 * switch drive
-xnonoverlap cat_en ano_en ret_en cat_o ano_o pu_o park ret_o vdd vss nonoverlap
+xnonoverlap cat_en ano_en ret_en cat_o ano_o pu_o park ret_o dg_off vdd vss nonoverlap
 xguard vdd vcc vss hold supply_guard
 xshift_cat cat_o cat_g hold vdd vcc vss level_shifter
 xshift_ano ano_o ano_g hold vdd vcc vss level_shifter
