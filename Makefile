@@ -15,7 +15,7 @@ CROSSINGS_JOBS ?= 4
 # signoff's post scripts call python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl cells layout layout-plot model venv test pytest signoff datasheet crossings flow flow-plot linearity clean
+.PHONY: all rtl cells layout layout-plot model venv pulse test pytest signoff datasheet crossings flow flow-plot linearity clean
 
 all: rtl
 
@@ -90,6 +90,15 @@ $(VENV)/.done: pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	touch $@
+
+# one pulse of the whole channel with its sequencer at tt: figures printed, plot in build/pulse
+PULSE_BUILD = $(BUILD)/pulse
+
+pulse: rtl cells layout model venv
+	signoff sim signoff/maastim.toml channel --corner tt --at r_tissue=2500 --out $(PULSE_BUILD)
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(PULSE_BUILD) $(PULSE_BUILD) --only pulse \
+	  --label "make pulse, $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')"
+	@echo "plot: $(PULSE_BUILD)/pulse.png"
 
 # the test command: unit tests, then every sign-off configuration whole
 test: pytest signoff

@@ -10,6 +10,9 @@ maastim whole channel with its phase sequencer, one pulse, code 255, 100 us phas
 .param pulse_gap = 10
 .param t_start = 20.2u
 .param t_stop = 245u
+.param r_tissue = 2.5k
+.csparam logic_high = {vdd}
+.csparam clip_time = {t_stop - 1u}
 .csparam stop_time = {t_stop}
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 
@@ -31,90 +34,23 @@ rrst rst_s rst_n 1k
 vstart start_s 0 PWL(0 0 {t_start} 0 {t_start+edge} {vdd} {t_start+tclk} {vdd} {t_start+tclk+edge} 0)
 rstart start_s start 1k
 
-* width, gap and code, static, through 1 kohm
-vw7 w7_s 0 {vdd*bit(pulse_width,7)}
-rw7 w7_s width7 1k
-vw6 w6_s 0 {vdd*bit(pulse_width,6)}
-rw6 w6_s width6 1k
-vw5 w5_s 0 {vdd*bit(pulse_width,5)}
-rw5 w5_s width5 1k
-vw4 w4_s 0 {vdd*bit(pulse_width,4)}
-rw4 w4_s width4 1k
-vw3 w3_s 0 {vdd*bit(pulse_width,3)}
-rw3 w3_s width3 1k
-vw2 w2_s 0 {vdd*bit(pulse_width,2)}
-rw2 w2_s width2 1k
-vw1 w1_s 0 {vdd*bit(pulse_width,1)}
-rw1 w1_s width1 1k
-vw0 w0_s 0 {vdd*bit(pulse_width,0)}
-rw0 w0_s width0 1k
-vg7 g7_s 0 {vdd*bit(pulse_gap,7)}
-rg7 g7_s gap7 1k
-vg6 g6_s 0 {vdd*bit(pulse_gap,6)}
-rg6 g6_s gap6 1k
-vg5 g5_s 0 {vdd*bit(pulse_gap,5)}
-rg5 g5_s gap5 1k
-vg4 g4_s 0 {vdd*bit(pulse_gap,4)}
-rg4 g4_s gap4 1k
-vg3 g3_s 0 {vdd*bit(pulse_gap,3)}
-rg3 g3_s gap3 1k
-vg2 g2_s 0 {vdd*bit(pulse_gap,2)}
-rg2 g2_s gap2 1k
-vg1 g1_s 0 {vdd*bit(pulse_gap,1)}
-rg1 g1_s gap1 1k
-vg0 g0_s 0 {vdd*bit(pulse_gap,0)}
-rg0 g0_s gap0 1k
-vc7 c7_s 0 {vdd*bit(pulse_code,7)}
-rc7 c7_s code7 1k
-vc6 c6_s 0 {vdd*bit(pulse_code,6)}
-rc6 c6_s code6 1k
-vc5 c5_s 0 {vdd*bit(pulse_code,5)}
-rc5 c5_s code5 1k
-vc4 c4_s 0 {vdd*bit(pulse_code,4)}
-rc4 c4_s code4 1k
-vc3 c3_s 0 {vdd*bit(pulse_code,3)}
-rc3 c3_s code3 1k
-vc2 c2_s 0 {vdd*bit(pulse_code,2)}
-rc2 c2_s code2 1k
-vc1 c1_s 0 {vdd*bit(pulse_code,1)}
-rc1 c1_s code1 1k
-vc0 c0_s 0 {vdd*bit(pulse_code,0)}
-rc0 c0_s code0 1k
-
-* Both bridge thresholds sit at vdd/2. A band between them would hand x to Icarus
-* on every edge, and a 0-x-1 clock counts as two rising edges.
-ain [clk rst_n start width7 width6 width5 width4 width3 width2 width1 width0 gap7 gap6 gap5 gap4 gap3 gap2 gap1 gap0]
-+ [clk_d rst_n_d start_d width7_d width6_d width5_d width4_d width3_d width2_d width1_d width0_d gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
-* sequencer RTL in Icarus, delay as a flip-flop's clock to output
-aseq [clk_d rst_n_d start_d width7_d width6_d width5_d width4_d width3_d width2_d width1_d width0_d gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d]
-+ [cat_d ano_d ret_d busy_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_sequencer.vvp"] delay=350p
-
-aout [cat_d ano_d ret_d busy_d] [cat_ff ano_ff ret_ff busy_ff] to_level
-.model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-
-* output buffers of the sequencer
-xbcat cat_ff 0 0 vdd vdd cat_en sky130_fd_sc_hd__buf_2
-xbano ano_ff 0 0 vdd vdd ano_en sky130_fd_sc_hd__buf_2
-xbret ret_ff 0 0 vdd vdd ret_en sky130_fd_sc_hd__buf_2
-xbbusy busy_ff 0 0 vdd vdd busy sky130_fd_sc_hd__buf_2
-cbusy busy 0 20f
+* width, gap and sequencer; code pins static
+.include $ROOT/benches/sequencer_io.inc
+.include $ROOT/benches/code_static.inc
 
 * electrode: sense resistor, blocking capacitor, tissue
 rsense elec es 10
 cblock es eb 1u
-rtissue eb ret 2.5k
+rtissue eb ret {r_tissue}
 
 * The sequencer's outputs are undefined at the operating point, so the return switch can
 * be open there and the capacitor would start charged; start it empty, as after a long rest.
 .ic v(es)={vcc/2} v(eb)={vcc/2}
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
 
 .control
-save elec es cat_en ano_en vdd#branch vcc#branch
+save elec es cat_en ano_en vdd#branch vcc#branch halt clip
 tran 200n $&stop_time
 let isense = (v(elec) - v(es)) / 10
 let cat = v(cat_en)
@@ -125,5 +61,20 @@ let icc = -i(vcc)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat isense cat ano idd icc
+
+* clock watch and compliance flags, as 0 or 1 against half of vdd
+let half = $&logic_high / 2
+let halt_peak = -1
+let clip_end = -1
+meas tran halt_peak max v(halt) from=2u to=$&stop_time > /dev/null
+meas tran clip_end find v(clip) at=$&clip_time > /dev/null
+if halt_peak gt -0.5 & clip_end gt -0.5
+  let halt_high = halt_peak gt half
+  let clip_set = clip_end gt half
+  print halt_high
+  print clip_set
+else
+  echo "halt or clip not measured"
+end
 .endc
 .end

@@ -59,7 +59,12 @@ rsense elec es 10
 cblock es eb 1u
 rtissue eb ret 2.5k
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
+* the channel's own watch disarmed; the block under test is xwatch below
+rclk_top 0 clk_top 1k
+rrst_top vdd rst_top 1k
+rbusy_top 0 busy_top 1k
+
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk_top rst_top busy_top halt_top over_cat over_ano stim_channel
 
 * clock as a sum of bursts: six cycles at 45 % duty, six at 55 %, stopped low,
 * three at 50 % after the clear, then stopped high

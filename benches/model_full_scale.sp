@@ -34,7 +34,12 @@ rano ano_s ano_en 1k
 vren ren_s 0 {vdd}
 rren ren_s ret_en 1k
 
-ndut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret maastim_channel
+* no clock, out of reset, not busy
+rclk 0 clk 1k
+rrst vdd rst_n 1k
+rbusy 0 busy 1k
+
+ndut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano maastim_channel
 
 .control
 save vhold#branch vdd#branch vcc#branch

@@ -30,7 +30,12 @@ rano ano_s ano_en 1k
 vren ren_s 0 0
 rren ren_s ret_en 1k
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret stim_channel
+* clock watch disarmed: no clock, out of reset, not busy
+rclk 0 clk 1k
+rrst vdd rst_n 1k
+rbusy 0 busy 1k
+
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
 
 .control
 save vhold#branch elec xdut.cat_g vcc
@@ -42,8 +47,11 @@ let pin_out = i(vhold) * 1e6
 let out_pin = pin_out[0]
 let wrong_way = v(elec) * (pin_out gt 0)
 let reverse_below = vecmax(wrong_way)
+* the figure judged is the current sourced out of the pin at 0 V, the wrong way, or none
+let sourced = out_pin * (out_pin gt 0)
 if gate_ok
   echo "pin_out_ua = $&out_pin"
+  echo "pin_sourced_ua = $&sourced"
   echo "reverse_below_v = $&reverse_below"
 else
   echo "gate drive did not resolve during the sweep"

@@ -96,20 +96,24 @@ def settling_edge(spec, label, path):
     finish(figure, axis, f"Cathodic rising edge, code 255 (tt, extracted array, {label})", path)
 
 
+CURVES = {"pulse": pulse, "dnl_inl": dnl_inl, "compliance": compliance,
+          "settling_edge": settling_edge}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="signoff run folder, e.g. build/signoff/maastim")
     parser.add_argument("out", help="folder for the PNGs, e.g. doc")
     parser.add_argument("--label", required=True, help="netlist and run, as printed in each title")
+    parser.add_argument("--only", choices=sorted(CURVES), help="draw this curve alone")
     args = parser.parse_args()
 
     spec = Path(args.run) / "spec"
     out = Path(args.out)
     try:
-        pulse(spec, args.label, out / "pulse.png")
-        dnl_inl(spec, args.label, out / "dnl_inl.png")
-        compliance(spec, args.label, out / "compliance.png")
-        settling_edge(spec, args.label, out / "settling_edge.png")
+        for name, draw in CURVES.items():
+            if args.only in (None, name):
+                draw(spec, args.label, out / f"{name}.png")
     except MeasurementError as error:
         sys.exit(f"plot_datasheet: {error}")
 
