@@ -12,6 +12,7 @@ BENCHES = {
     "dnl": benches.dnl,
     "dnl_full": benches.dnl_full,
     "compliance": benches.compliance,
+    "compliance_monitor": benches.compliance_monitor,
     "settling": benches.settling,
     "charge_balance": benches.charge_balance,
     "charge_left": benches.charge_left,

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import read_table
+from .data import MeasurementError, read_table
 from .measure import US
 
 Figures = list[tuple[str, float]]
@@ -63,6 +63,83 @@ def compliance(folder: Path) -> Figures:
         ("flatness_pct", measure.flatness_pct(table["velec"], table["i_cat"])),
         ("flatness_pct", measure.flatness_pct(table["velec"], table["i_ano"])),
     ]
+
+
+def _window(mark: np.ndarray, value: int) -> np.ndarray:
+    """The longest run of points at one mark value; points caught on a mark edge drop out."""
+    inside = np.abs(mark - value) < 0.01
+    edges = np.diff(np.concatenate([[0], inside.astype(int), [0]]))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    if starts.size == 0:
+        raise MeasurementError(f"monitor.dat: no window {value}")
+    longest = int(np.argmax(stops - starts))
+    window = np.zeros_like(inside)
+    window[starts[longest]:stops[longest]] = True
+    if window.sum() < 2:
+        raise MeasurementError(f"monitor.dat: window {value} holds fewer than 2 points")
+    return window
+
+
+def compliance_monitor(folder: Path) -> Figures:
+    """Margins of each compliance flag against the swing edge and the 1 % droop point, and
+    the time each flag takes to settle after its phase is switched on."""
+    columns = ["time", "velec", "ielec", "mark", "flag_cat", "flag_ano", "logic", "supply",
+               "cat_g", "ano_g", "pu_g"]
+    table = read_table(folder / "monitor.dat", columns)
+    time = table["time"]
+    figures = []
+    settles = []
+    labelled = []
+    phases = (
+        ("cat", (5, 1, 2, 6), 1.0, -1.05, ["cat_g"], ["ano_g"], "flag_ano"),
+        ("ano", (7, 3, 4, 8), -1.0, 1.05, ["ano_g", "pu_g"], ["cat_g"], "flag_cat"),
+    )
+    for phase, marks, sign, edge, driven, idle, other in phases:
+        start_mid, reference, ramp, start_past = (_window(table["mark"], mark) for mark in marks)
+        flag = table[f"flag_{phase}"]
+        threshold = table["logic"] / 2
+
+        # A shifter latch left half-way voids the phase; the gates get 0.5 us to switch.
+        switched = np.zeros_like(start_mid)
+        for window in (start_mid, start_past):
+            switched |= window & (time >= time[window][0] + 0.5 * US)
+        steady = switched | reference | ramp
+        supply = table["supply"]
+        for gate in driven:
+            if np.any(table[gate][steady] < 0.9 * supply[steady]):
+                raise MeasurementError(f"monitor.dat: {gate} is not at vcc in the {phase} phase")
+        for gate in idle:
+            if np.any(table[gate][steady] > 0.1 * supply[steady]):
+                raise MeasurementError(f"monitor.dat: {gate} is not off in the {phase} phase")
+        if np.any(table[other][steady] > threshold[steady]):
+            raise MeasurementError(f"monitor.dat: {other} goes high in the {phase} phase")
+        if np.any(flag[reference] > threshold[reference]):
+            raise MeasurementError(f"monitor.dat: flag_{phase} is high at mid-rail")
+
+        current = sign * table["ielec"]
+        swing = float(np.mean(supply[ramp])) / 2 + edge
+        result = measure.monitor_margins(
+            table["velec"][ramp], current[ramp], float(np.mean(current[reference])), swing,
+            flag[ramp], float(np.min(table["logic"][ramp])),
+        )
+        low, high = (
+            measure.flag_settle(time[window], flag[window], float(np.min(threshold[window])), past)
+            for window, past in ((start_mid, False), (start_past, True))
+        )
+        figures += [
+            ("swing_margin_v", result.swing_margin),
+            ("droop_margin_v", result.droop_margin),
+        ]
+        settles += [("flag_settle_us", low / US), ("flag_settle_us", high / US)]
+        labelled += [
+            (f"swing_margin_{phase}_v", result.swing_margin),
+            (f"droop_margin_{phase}_v", result.droop_margin),
+            (f"trip_{phase}_v", result.trip),
+            (f"droop_{phase}_v", result.droop),
+            (f"settle_low_{phase}_us", low / US),
+            (f"settle_high_{phase}_us", high / US),
+        ]
+    return figures + settles + labelled
 
 
 def settling(folder: Path) -> Figures:

@@ -245,6 +245,80 @@ def flatness_pct(voltage: np.ndarray, current: np.ndarray) -> float:
     return float(100 * np.max(np.abs(current - reference)) / reference)
 
 
+# Compliance monitor
+
+@dataclass(frozen=True)
+class MonitorMargins:
+    trip: float
+    droop: float
+    swing_margin: float
+    droop_margin: float
+
+
+def monitor_margins(voltage: np.ndarray, current: np.ndarray, reference: float, swing: float,
+                    flag: np.ndarray, logic_high: float) -> MonitorMargins:
+    """Trip point of a compliance flag and the point where the phase current is 1 % below
+    its mid-rail reference, on a sweep that runs outward from just inside the swing edge.
+    Margins are in volts along the sweep, positive when the trip lies between the two."""
+    if voltage.size < 2:
+        raise MeasurementError("electrode voltage has fewer than 2 points")
+    outward = 1.0 if voltage[-1] > voltage[0] else -1.0
+    distance = outward * (voltage - swing)
+    check_scale(distance, "electrode voltage along the sweep")
+    if not reference > 0:
+        raise MeasurementError(f"mid-rail current is {reference:.6g} A, not positive")
+    if not logic_high > 0:
+        raise MeasurementError(f"logic high is {logic_high:.6g} V, not positive")
+
+    # flag: low at the start, then high to the end
+    threshold = logic_high / 2
+    high = flag > threshold
+    if high[0]:
+        raise MeasurementError("flag is already high at the start of the sweep")
+    if not high.any():
+        raise MeasurementError("flag never rises over the sweep")
+    first = int(np.argmax(high))
+    if not high[first:].all():
+        raise MeasurementError(f"flag falls again after rising at {voltage[first]:.4g} V")
+    trip = _interpolate_at(distance, flag, threshold, first)
+
+    # current: 1 % below the reference
+    limit = 0.99 * reference
+    low = current < limit
+    if low[0]:
+        raise MeasurementError("current is already 1 % low at the start of the sweep")
+    if not low.any():
+        raise MeasurementError("current never falls 1 % over the sweep")
+    droop = _interpolate_at(distance, current, limit, int(np.argmax(low)))
+
+    return MonitorMargins(
+        trip=swing + outward * trip,
+        droop=swing + outward * droop,
+        swing_margin=float(trip),
+        droop_margin=float(droop - trip),
+    )
+
+
+def flag_settle(time: np.ndarray, flag: np.ndarray, threshold: float, expect_high: bool) -> float:
+    """Time from the first point until the flag last crosses into its expected state; the
+    whole span if it ends in the wrong state, 0 if it is never wrong."""
+    check_scale(time)
+    wrong = flag <= threshold if expect_high else flag > threshold
+    if wrong[-1]:
+        return float(time[-1] - time[0])
+    if not wrong.any():
+        return 0.0
+    last = int(np.flatnonzero(wrong)[-1]) + 1
+    return _interpolate_at(time, flag, threshold, last) - float(time[0])
+
+
+def _interpolate_at(scale: np.ndarray, signal: np.ndarray, level: float, index: int) -> float:
+    """Scale value where signal crosses level between points index - 1 and index."""
+    before, after = signal[index - 1], signal[index]
+    fraction = (level - before) / (after - before)
+    return float(scale[index - 1] + fraction * (scale[index] - scale[index - 1]))
+
+
 # Settling
 
 @dataclass(frozen=True)
