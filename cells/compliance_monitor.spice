@@ -70,7 +70,7 @@ XA5S as1 vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.121
 XA5 as2 ao as1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off while elec is past the reference
 XA6 an ano_en as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
 XA7 an an vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ receiving diode
-XA8 ao2 an vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ twice the pull-up
+XA8 ao2 an vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=8 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ six times XA7: at fs and 0 C the long-L copies give XA5S under half of the pull-up
 XAB1 ab vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ quarter unit
 XAB2 ap ano_en ab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable
 XAB3 ap ap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vdd bias diode

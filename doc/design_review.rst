@@ -11,6 +11,12 @@ A review of the circuit as built gave cases 15 to 17. Cases 18 to 20 were found 
 15 and drawing the array. Case 21 comes from the corner crossings (see Corner crossings) and
 case 22 from the third attempt to mend it.
 
+A run of the whole channel under single faults and mode changes gave cases 23 to 26, and a
+reading of the plan for fault behaviour and pulse modes gave cases 27 to 31. This table holds
+those that the fault blocks answer (23 to 26, 29 and 31). Cases 32 to 34 were found while
+building them. Unless a run is named, the figures come from `signoff sim` at the corner given,
+with the extracted dac_array and every other block schematic, on commit 0563874.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -188,3 +194,83 @@ case 22 from the third attempt to mend it.
      - Open. The mirror's output resistance must rise in both branches before the gate switch
        of case 21 can land.
      - charge_left row at ff_hot, charge_left_hot row, make crossings (fs_hot, sf_cold)
+   * - 23
+     - The clock stops after an edge in the middle of a phase (width 20, code 255, tt). The phase
+       never ends: busy stays high, the return switch stays open, and the 1 uF capacitor takes
+       about 1.66 uC before the electrode meets node D's standby level.
+     - high
+     - clock_watch restarts a timing node at every clock edge, rising and falling, and latches
+       halt once no edge has come for about 4.5 us. halt resets the sequencer, whose registered
+       outputs then hold both steering switches off and the return switch closed, until rst_n.
+       The clock_stop bench stops the clock in each phase, stuck low and stuck high: 1.78 to
+       1.83 nC after the last edge and 4.43 to 4.56 us to halt at tt.
+     - clock_stop_charge and clock_stop_timeout rows (every corner), channel_halt row,
+       clock_watch_capacitor fault
+   * - 24
+     - start held high runs pulses back to back, with the return switch closed only 1 us a
+       period, so an imbalance of 106 pC a pulse settles near 1.37 V on the capacitor.
+     - medium
+     - The sequencer takes start on its rising edge only, and after each pulse rests with the
+       return switch closed for as many cycles as the pulse took, refusing start meanwhile. In
+       the sequencer bench, widths 1, 2 and 255 gave 7, 9 and 515 cycles with the return open
+       and as many of rest.
+     - sequencer_bench row (start held high, start in the rest, rest length, halt in every
+       state), routed_sequencer_bench row
+   * - 25
+     - A load above about 3 kohm at full scale clips the cathodic phase while the anodic phase
+       keeps its current, leaving 4.3 nC of anodic surplus a pulse, and nothing tells the host.
+     - medium
+     - compliance_monitor holds a comparator for each phase, on only in its phase. The
+       sequencer samples each at its clock edges in the phase and shows clip from the end of
+       the pulse to the next accepted start.
+     - compliance_swing_margin and compliance_droop_margin rows (10 mismatch samples, every
+       corner, vcc 4.5 and 5.5 V), compliance_flag_settle row, channel_clip_set row (5 kohm),
+       channel_clip_clear row
+   * - 26
+     - Case 16, not mended before: 9215 uA out of a grounded pin at ff, 0 C, vcc 5.5 V.
+     - medium
+     - M_dum's gate is pulled to vss while a steering switch conducts and is back at vdum at
+       least 10 ns before the switch opens (10.4 ns at ff_hot). The pin sources 0.003 uA at
+       ff_hot.
+     - pin_short_sourced row (every corner)
+   * - 29
+     - A watch armed in standby trips with no pulse running, when a host starts the clock
+       20 us after reset or stops it between pulses.
+     - medium
+     - The timing nodes are held reset while busy or rst_n is low. The clock_pause bench starts
+       the clock 20 us after reset and pauses it for 101 us in standby between two pulses:
+       halt stays low and both pulses run.
+     - clock_pause_halt and clock_pause_pulses rows, clock_watch_disarmed row
+   * - 31
+     - The trip points of the compliance flags on the swept compliance bench (138 to 240 s a
+       run) would cost over an hour of CPU time at 60 runs.
+     - medium
+     - Under signoff every DC point of the whole channel falls back to gmin stepping (a test
+       deck took 108 s against 9 s without it), so the compliance_monitor bench is one
+       transient that ramps the electrode past each swing edge, 11 to 16 s a run.
+     - README bench time table, each configuration's printed wall time
+   * - 32
+     - With M_dum gated off in the phase, the cathodic current no longer droops where M_dum
+       starts to conduct, which is what the cathodic comparator's reference copies. The trip
+       bench's ramp ended before the new droop point and could not measure it.
+     - low
+     - The ramp now runs to 0.4 V. The trip point stays 0.06 to 0.09 V beyond the swing edge
+       and now lies about 0.7 V ahead of the droop point, so the flag is early, not late.
+     - compliance_swing_margin and compliance_droop_margin rows
+   * - 33
+     - With M_dum's gate switch in, charge_left at code 255 reads -1.09 pC at ss_cold and
+       +1.015 pC at ff_hot. A stacked cascode removes the mirror's gain error (case 22) but
+       the output stack, cut between windows, leaks into the electrode and each window
+       recharges it from the mirrored current (down to -1.57 pC at 70 C).
+     - medium
+     - Open. Three mirror variants and a longer window tail are recorded in the design failure
+       notes. The single-cascode mirror is kept and the rows are listed unmet.
+     - charge_left and charge_left_hot rows, unmet, in signoff/pending
+   * - 34
+     - busy stays high through the rest, so the watch is armed then too, and a clock stopped
+       in the rest trips halt although no switch conducts.
+     - low
+     - Kept, because a watch disarmed in the rest could not catch a sequencer stuck there.
+       A host stops the clock only with busy low, as the datasheet says.
+     - clock_pause rows (the clock stops after busy falls)
+

@@ -11,6 +11,10 @@ maastim is one biphasic current-stimulator channel for an implantable vestibular
 - Partial current steering: the array never switches off, so each phase starts without a charge-up transient
 - Return switch of about 10 kohm from the electrode to its return in standby, to drain the blocking capacitor between pulses
 - Supply guard for either power-up order
+- Clock watch: a clock lost in a pulse stops it within about 4.5 us (halt), with the return switch closed
+- One pulse per rising edge of start, each followed by a rest as long as itself with the return switch closed
+- Compliance flag (clip) for a pulse whose output left the compliance range in either phase
+- The dummy path is gated off in a phase, so a shorted electrode pin sources no current
 - Drawn common-centroid DAC array, checked by DRC and LVS and simulated extracted
 - Behavioural Verilog-A model for long records, with its parameters taken from block simulations at each corner
 
@@ -25,20 +29,26 @@ maastim is one biphasic current-stimulator channel for an implantable vestibular
    | unit-current copies|-----------------------------+        | output cut, parked|  |
    +---------+----------+           +-------+--------+        +---------^---------+  |
              | vdum                   d0..d7, dref                       | mi         |
-   code[7:0] ----------------------->+-------v--------+                  |            |
-             |                       | dac_cascode    |  node D  +-------+-------+    |
-             |                       | code switches, +--------->| steer         |    |
-             +---------------------->| group cascodes |          | M_dum (fixed) +----+--> elec
-                                     +----------------+          | M_cat  M_ano  |    |
+   +---------v--------+              +-------v--------+                  |            |
+   | dummy_gate       |  code[7:0]-->| dac_cascode    |  node D  +-------+-------+    |
+   | vdum or vss      |              | code switches, +--------->| steer         |    |
+   +---------+--------+              | group cascodes |          | M_dum (gated) +----+--> elec
+             +---------------------->+----------------+          | M_cat  M_ano  |    |
                                                                  | LVT dummy     |  return_switch
    clk rst_n start width gap   cat_en ano_en ret_en              +----^------^---+    |
    +-----------------+ -----> +------------+ ---> +---------------+   |      |       +--> ret
    | phase_sequencer |        | nonoverlap |      | level_shifter |---+------+ 0 / vcc
-   +-----------------+        +------------+      | x4 + guard    |
-                                                  +---------------+
+   +--^-----^---^----+        +------------+      | x4 + guard    |
+      |     |   |                                 +---------------+
+      | halt|   | over_cat, over_ano    +--------------------+
+      |     |   +-----------------------| compliance_monitor | <-- node D, elec
+      |  +--+----------+                +--------------------+
+      |  | clock_watch | <-- clk, rst_n, busy
+      |  +-------------+
+   clip, busy, halt out
 ```
 
-The reference current enters the unit gate (vbn) through a low-voltage cascode diode of eight reference units, so each array unit carries iref/8. The code bits switch the eight binary groups directly. Their g5v0d10v5 cascodes keep every array drain near 0.55 V and join on node D. In standby node D feeds the dummy side (M_dum, gate fixed at vdum, into a pfet_01v8_lvt diode at vdd). In the cathodic phase M_cat connects node D to the electrode, which then supplies the DAC current and turns M_dum off. In the anodic phase M_ano connects node D to the input of a cascoded 1:1 PMOS mirror at vcc, whose output sources the same current into the electrode.
+The reference current enters the unit gate (vbn) through a low-voltage cascode diode of eight reference units, so each array unit carries iref/8. The code bits switch the eight binary groups directly. Their g5v0d10v5 cascodes keep every array drain near 0.55 V and join on node D. In standby node D feeds the dummy side (M_dum, gate at vdum, into a pfet_01v8_lvt diode at vdd). In the cathodic phase M_cat connects node D to the electrode, which then supplies the DAC current and turns M_dum off, and once M_cat conducts the dummy_gate block pulls M_dum's gate to vss until just before M_cat opens. In the anodic phase M_ano connects node D to the input of a cascoded 1:1 PMOS mirror at vcc, whose output sources the same current into the electrode.
 
 ## Pins
 
@@ -51,27 +61,32 @@ The reference current enters the unit gate (vbn) through a low-voltage cascode d
 | code[7:0] | in | vdd | amplitude, binary |
 | clk | in | vdd | 1 MHz |
 | rst_n | in | vdd | asynchronous reset to standby |
-| start | in | vdd | sampled on clk in standby; latches width and gap and starts one pulse |
+| start | in | vdd | a rising edge sampled on clk in standby latches width and gap and starts one pulse; ignored while busy |
 | width[7:0] | in | vdd | phase width in clock cycles, 0 is taken as 1 |
 | gap[7:0] | in | vdd | interphase gap in clock cycles, 0 is taken as 1 |
-| busy | out | vdd | high from the accepted start to the end of the tail cycle |
+| busy | out | vdd | high from the accepted start to the end of the rest after the pulse |
+| halt | out | vdd | the clock stopped for about 4.5 us while busy; both steering switches off and the return switch closed until rst_n |
+| clip | out | vdd | the last pulse left compliance in either phase; held from the end of that pulse to the next accepted start |
 | elec | analog out | 0 to vcc | electrode |
 | ret | analog | vcc/2 | electrode return, tied to elec through about 10 kohm in standby |
 
 ## One pulse
 
-The sequencer accepts start on a rising clock edge in standby. It then waits three lead-in cycles, so the bias can settle from a code changed with start, and runs width cycles cathodic, gap cycles of interphase gap, width cycles anodic and one tail cycle. The example has width 3 and gap 2.
+The sequencer accepts a rising edge of start on a rising clock edge in standby. It then waits three lead-in cycles, so the bias can settle from a code changed with start, and runs width cycles cathodic, gap cycles of interphase gap, width cycles anodic and one tail cycle. It then rests with the return switch closed for as many cycles as the pulse took (2 times width plus gap plus 4), with busy still high, and takes no start until the rest is over. The example has width 3 and gap 2, so the pulse and its rest take 12 cycles each.
 
 ```
-cycle      0   1   2   3   4   5   6   7   8   9  10  11  12  13
-clk       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
-start     ‾‾‾‾|___________________________________________________
-busy      ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____
-ret_en    ‾‾‾‾|_______________________________________________|‾‾‾‾‾
-cat_en    ________________|‾‾‾‾‾‾‾‾‾‾‾|_______________________________
-ano_en    ____________________________________|‾‾‾‾‾‾‾‾‾‾‾|_________
-state      standby| lead-in   | cathodic  |  gap  |  anodic   |tail|standby
+cycle      0   1   2   3   4   5   6   7   8   9  10  11  12  13 .. 24  25
+clk       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ .. _|‾|_|‾|_
+start     ‾‾‾‾|___________________________________________________ .. _________
+busy      ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾‾|_____
+ret_en    ‾‾‾‾|_______________________________________________|‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾
+cat_en    ________________|‾‾‾‾‾‾‾‾‾‾‾|_______________________________ .. __________
+ano_en    ____________________________________|‾‾‾‾‾‾‾‾‾‾‾|_________ .. __________
+clip      ‾‾‾‾|_______________________________________________|‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾  (if a flag was seen)
+state      standby| lead-in   | cathodic  |  gap  |  anodic   |tail| rest .. |standby
 ```
+
+The compliance comparators are sampled at every clock edge inside their own phase, through one flop each. clip shows the result from the end of the tail cycle and is cleared by the next accepted start.
 
 Between the sequencer and the switches, the nonoverlap block keeps the steering switches apart and the return switch off around every phase. Both steering switches wait on the same slow stage, so they conduct equally long, the anodic mirror's output cut closes before M_ano turns on and opens shortly after it turns off, and the return switch closes only after the channel has been quiet for a while. The level shifters take each drive to 0/vcc.
 
@@ -85,7 +100,11 @@ Between the sequencer and the switches, the nonoverlap block keeps the steering 
 
 **Code during a pulse.** The code pins switch the array directly and are not latched. Change the code only in standby, at the latest together with start: the three lead-in cycles give the bias time to settle (the code_step_settling row). A code changed during a phase changes the current in that phase at once, and the two phases then no longer carry equal charge.
 
-**Electrode pin short.** The pin must not be shorted to ground in a cathodic phase (see Known limitation).
+**Clock and halt.** The clock watch is armed while busy is high and rst_n is high. The host may stop the clock or start it late whenever busy is low, and must keep it running while busy is high, the rest included: a clock that stops for about 4.5 us while busy asserts halt, which resets the sequencer (both steering switches off, the return switch closed) and holds until rst_n is pulsed low. At full scale a stopped clock delivers under 2 nC after its last edge (clock_stop_charge row).
+
+**Compliance flag.** clip reports that a pulse left the compliance range, for example a load above about 3 kohm at full scale. The comparators trip beyond the specified swing of vcc/2 +- 1.05 V and before the phase current has fallen by 1 %. A host should lower the amplitude or check the electrode when clip is set, because such a pulse is no longer charge balanced.
+
+**Electrode pin short.** With the pin held at 0 V in a cathodic phase the dummy path is gated off, and the pin sources no more than a few nanoamps (pin_short_sourced row).
 
 ## Electrical characteristics
 
@@ -180,6 +199,8 @@ The sequencer is synthesised and routed by the PDK's stock OpenROAD flow on sky1
 
 ![The routed sequencer](sequencer_layout.png)
 
-## Known limitation
+## Known limitations
 
-The electrode pin is not protected against a short to ground during a cathodic phase. With the pin held below about 0.8 V, node D falls below its standby level, M_dum turns fully on, and the dummy path sources several milliamperes from vdd out of the pin (9215 uA at ff, 0 C, vdd 1.98 V, vcc 5.5 V, code 255, from the pin_short bench on commit b93440c). In normal use the blocking capacitor sits between the pin and the electrode, so a short on the electrode side carries no DC, but a short of the pin itself must be prevented outside the channel.
+The charge that one full-scale pulse leaves on the blocking capacitor is just outside our own 1 pC aim at two corners, -1.09 pC at ss_cold and +1.015 pC at ff_hot (1 pC is 0.025 % of a full-scale 10 us phase). These rows are listed as unmet, and the attempts to close them are in the design failure notes.
+
+A clock stopped during the rest after a pulse asserts halt although no switch conducts, because busy is still high. rst_n clears it.

@@ -83,3 +83,21 @@ After the steering and mirror instances gained ports, the first whole run report
 ## Reset check on the routed sequencer
 
 The sequencer testbench read the outputs 1 ns after asserting reset. On the routed netlist, with the PDK's functional cell models and their 1 ns unit delay on the flip-flops, that read raced the flops and gave 7 failures and 4 unknown outputs. The testbench now reads the outputs 10 ns after reset is asserted. No clock edge falls in those 10 ns, so the check still shows that reset acts without a clock, and the RTL and the routed netlist both pass it.
+
+## M_dum gate switch, landed, and charge_left at full scale
+
+M_dum's gate is now pulled to vss while a steering switch conducts (dummy_gate, driven by nonoverlap's dg_off). dg_off rises one slow stage after either switch is driven and falls at once with the enable, and each switch stays driven until one more slow stage shows the gate back at vdum. At tt, ss_cold and ff_hot (charge_left deck with the gate nodes saved, code 255) the gate left vdum 13.8, 19.7 and 11.8 ns after the switch gate passed 3.5 V, and was back 12.2, 16.8 and 10.4 ns before the switch gate fell through 3 V. vdum dipped by at most 80 mV when the gate returned. The pin_short bench now gives 0.003 uA out of the grounded pin at ff_hot (9215 uA before, at ff and 0 C).
+
+With the switch in, charge_left at code 255 read -1.09 pC at ss_cold and +1.015 pC at ff_hot (`signoff sim signoff/maastim.toml charge_left --corner tt,ss_cold,ff_hot`, with the compliance monitor wired in, extracted dac_array, other blocks schematic). Before the switch the same row read -0.70 and +0.953 pC. charge_left_hot at ss_cold read -0.87 pC (2.17 pC before). The compliance monitor's input pair on node D adds about 0.03 pC at ff_hot. The +1.015 pC at ff_hot is the anodic mirror's gain against the electrode voltage (design review case 22). The row stays unmet in signoff/pending, after these attempts, all on the same deck:
+
+1. A second cascode stacked in both mirror branches, with its gate level made inside the mirror from a copy of the vcp diode current. The mirror's gain then moved by at most 0.0015 % from vcc/2 to vcc/2 + 1.05 V (it moved by up to 0.044 % before, DC sweep of the whole channel at tt, ss_cold, ff_hot and sf_cold). But every charge_left figure moved towards an anodic shortfall: -0.73, -0.84 and -0.96 pC at code 255 (tt, ss_cold, ff_hot), -1.26 pC at ff_hot code 77, and -1.25 and -1.57 pC at 70 C on tt and ss_cold. With the output cut open between windows the cascode sources leak into the electrode until they are nearly off, and each window recharges them from the mirrored current. The stacked cascode doubles that charge, and it grows with temperature.
+2. A second cut above the cascodes, so that the stack floats between windows. The cut's off-state leakage then charged the stack to vcc, and every code left about +5 pC.
+3. The same two cuts, with three small switches that tie the output stack's nodes to the input stack's between windows. Code 255 came to -0.55, -0.94 and -0.09 pC at tt, ss_cold and ff_hot, and charge_left_hot to at most -0.73 pC, but code 1 left +1.05 pC at tt and +2.49 pC at ff_hot. The top node of the output stack sits at the input's level between windows and dumps its charge into the electrode when the window opens, by a larger step the lower the electrode sits. A one-unit keep-alive (in place of two) and a four times smaller top cut changed this by less than 0.2 pC.
+4. On the single-cascode mirror, a longer window tail (ano_held L 1.5 in place of 1) moved ss_cold to -1.007 pC and ff_hot to +1.09 pC, so the spread of about 2.1 pC does not fit in the 2 pC window by centring alone.
+
+The single-cascode mirror was kept, because its largest miss is 0.1 pC (0.002 % of a full-scale 10 us phase) while attempt 3 leaves 15 % of a code-1 phase. A mirror whose output stack is steered to a dummy load between windows, so that it never leaves its operating point, is the next thing to try.
+
+## Compliance monitor's cathodic reference and the dummy gate switch
+
+The compliance monitor was designed on the channel before M_dum's gate switch, where the cathodic current drooped once M_dum started to conduct (1 % at node D about 1.07 V at tt, vcc 4.5 V), so its cathodic trip point copies M_dum. With the switch in, M_dum is off during the phase, and the compliance_monitor bench stopped with "current never falls 1 % over the sweep", because its ramp ended at 0.8 V. The ramp now runs to 0.4 V. The current then holds until the group cascodes leave saturation (droop point near 0.43 V on the electrode at ss_cold), and the trip point stays where it was, about 0.7 V ahead of it (compliance_monitor bench, tt, ss_cold and ff_hot at vcc 4.5 V, 10 mismatch samples).
+
