@@ -21,6 +21,8 @@ CHANNEL = "extracted dac_array, other blocks schematic"
 NETLIST = {
     "sequencer": "RTL in Icarus",
     "flow": "routed sequencer",
+    **{bench: f"{CHANNEL}, sequencer RTL"
+       for bench in ("channel", "code_step", "clock_stop", "clock_pause")},
 }
 ROW_NETLIST = {
     "model_agreement": f"model against the transistors ({CHANNEL})",
