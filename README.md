@@ -77,7 +77,7 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-Every figure below comes from the spec tables of one `.ci/run` on a clean clone of commit 6abacb0, with an empty HOME (`signoff run signoff/maastim.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/dac_array.toml`, verdict SIGNOFF PASS). Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (1.62 V, 0 C, vcc 4.5 V) and ff_hot (1.98 V, 70 C, vcc 5.5 V), with vcc or the temperature moved where a row says so. The netlist column says what each bench simulated. signoff's own table prints "met on the schematic" for the channel's rows because every bench also holds schematic blocks, while the netlist of each run holds Magic's extraction of dac_array (its note lists every block but dac_array as simulated from the schematic). The datasheet's electrical characteristics give every row with its typical figure, made from the same run's values.csv. Later `.ci/run`s on clean clones of b599cbf and 079d054, which changed only scripts and documents, passed in 1202 s and 1196 s with the same verdicts, and the values.csv of each gave the same datasheet tables.
+The latest whole `.ci/run`, on a clean clone of commit ba9d68f with an empty HOME, passed in 1553 s: signoff/dac_array.toml gave SIGNOFF PASS and signoff/maastim.toml SIGNOFF OPEN (1521 s, all five planted faults caught, the clock watch's ten-times capacitor by clock_stop_charge). Its rows, the fault blocks' own rows included, are in the datasheet's electrical characteristics, made from that run's values.csv, with the netlist of each. The fault blocks' worst figures in that run: 1.88 nC after the last clock edge (at most 4), 4.43 to 4.68 us from the last edge to halt (2 to 10), halt 0 in every channel, clock_pause and clock_watch case, clip set with 5 kohm and clear with 2.5 kohm, compliance trip 0.047 V beyond the swing edge and 0.198 V ahead of the 1 % droop point (10 mismatch samples a corner), and 0.003 uA out of a grounded pin. charge_left read 1.09 pC at ss_cold, code 255, and charge_left_hot 1.016 pC at ff_hot, both unmet and listed in signoff/pending (see Known limitations). The table below is from the earlier CI run of commit 6abacb0, before the fault blocks, and is kept for the rows that the new blocks did not move.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -166,22 +166,27 @@ CI (.ci/run) installs the system and Python packages and runs `make test`.
 
 ## Bench run times
 
-Seconds per run in the CI run above, from the first file of each run folder to its last, with eight runs sharing eight cores. signoff/maastim.toml took 1099 s of wall time, of which the four faults took 284 s, and signoff/dac_array.toml 19 s. The whole `.ci/run`, with the venv, the tests and the layout, took 1158 s (19 min 18 s).
+Seconds per run in the CI run of commit ba9d68f, from the first file of each run folder to its last (links left out), with eight runs sharing eight cores. signoff/maastim.toml took 1521 s of wall time, of which the five faults took 578 s, and signoff/dac_array.toml 9 s. The whole `.ci/run` took 1553 s (25 min 53 s).
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| dnl | 91 | 13 to 36 |
-| charge_balance | 30 | 9 to 13 |
-| charge_left | 15 | 13 to 18 |
-| settling | 6 | 23 to 27 |
-| startup | 6 | 13 to 17 |
-| full_scale | 3 | 2 to 4 |
-| compliance | 3 | 138 to 240 |
-| channel | 3 | 46 to 49 |
-| code_step | 3 | 32 to 37 |
-| pulse_train | 3 | 50 to 56 |
-| model | 3 | 9 to 13 |
-| standby | 1 | 13 |
-| dnl_full | 1 | 399 |
-| flow | 1 | 109 |
-| sequencer | 1 | under 1 |
+| channel | 6 | 91 to 103 |
+| charge_balance | 30 | 9 to 11 |
+| charge_left | 15 | 16 to 19 |
+| clock_pause | 3 | 61 to 70 |
+| clock_stop | 12 | 16 to 35 |
+| clock_watch | 3 | 20 to 20 |
+| code_step | 3 | 41 to 43 |
+| compliance | 3 | 117 to 212 |
+| compliance_monitor | 66 | 14 to 22 |
+| dnl | 91 | 12 to 30 |
+| dnl_full | 1 | 516 to 516 |
+| flow | 1 | 91 to 91 |
+| full_scale | 3 | 3 to 3 |
+| model | 3 | 7 to 10 |
+| pin_short | 3 | 21 to 28 |
+| pulse_train | 3 | 49 to 53 |
+| sequencer | 1 | 0 to 0 |
+| settling | 6 | 19 to 25 |
+| standby | 1 | 11 to 11 |
+| startup | 6 | 12 to 13 |
