@@ -67,13 +67,18 @@ module phase_sequencer_tb;
         return REST;
     endfunction
 
+    // halt ends the pulse but keeps its compliance result; rst_n clears both
     always @(posedge clk or negedge rst_n or posedge halt) begin
-        if (!rst_n || halt) begin
+        if (!rst_n) begin
             model_active     <= 0;
             model_cycle      <= 0;
             model_start_last <= 1;
             model_pending    <= 0;
             model_clip       <= 0;
+        end else if (halt) begin
+            model_active     <= 0;
+            model_cycle      <= 0;
+            model_start_last <= 1;
         end else begin
             model_start_last <= start;
             if (!model_active) begin
@@ -104,7 +109,8 @@ module phase_sequencer_tb;
     // The sequencer shows the last anodic sample one cycle later, at the end of the tail
     function automatic logic [4:0] expected();
         logic clip_shown;
-        clip_shown = model_clip && !(model_active && model_cycle <= pulse_cycles());
+        clip_shown = (model_clip && !(model_active && model_cycle <= pulse_cycles()))
+                     || (halt && model_pending);
         case (phase(model_cycle))
             IDLE: return {4'b0010, clip_shown};
             CAT:  return {4'b1001, clip_shown};
@@ -307,6 +313,50 @@ module phase_sequencer_tb;
         repeat (2) @(negedge clk);
     endtask
 
+    // A comparator flag in one phase, then halt a few cycles later with the clock running:
+    // clip must show the halted pulse's result until rst_n
+    task automatic halt_after_flag(bit cathodic, int flag_cycle, int halt_cycle);
+        @(negedge clk);
+        width <= 8'd4;
+        gap   <= 8'd2;
+        start <= 1'b1;
+        for (int t = 0; t < halt_cycle; t++) begin
+            @(negedge clk);
+            start <= 1'b0;
+            if (cathodic)
+                over_cat <= (t + 1 == flag_cycle);
+            else
+                over_ano <= (t + 1 == flag_cycle);
+        end
+        #(PERIOD / 8);
+        halt = 1'b1;
+        #SETTLE;
+        compare("halt after a flag");
+        if (clip !== 1'b1) begin
+            failures++;
+            $display("%0t halt lost the compliance result of its pulse", $time);
+        end
+        over_cat <= 1'b0;
+        over_ano <= 1'b0;
+        repeat (3) @(negedge clk);
+        if (clip !== 1'b1) begin
+            failures++;
+            $display("%0t clip fell while halt was held", $time);
+        end
+        rst_n = 1'b0;
+        #SETTLE;
+        halt = 1'b0;
+        #SETTLE;
+        compare("halt cleared after a flag");
+        if (clip !== 1'b0) begin
+            failures++;
+            $display("%0t rst_n left clip set", $time);
+        end
+        #(PERIOD / 8);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+    endtask
+
     task automatic report();
         $display("pulses = %0d", pulses);
         $display("checks = %0d", checks);
@@ -394,6 +444,14 @@ module phase_sequencer_tb;
             reset_after(LEAD_CYCLES + 2 * 10 + 5 + 10, 10, 5, by_halt);
             reset_after(LEAD_CYCLES + 2, 1, 1, by_halt);
         end
+
+        // halt keeps the result of the pulse it ends: a cathodic flag with halt in the phase,
+        // an anodic flag with halt in the tail, and a flag on the last sample of each phase
+        // with halt one cycle on
+        halt_after_flag(1, 5, 6);
+        halt_after_flag(0, 11, 14);
+        halt_after_flag(1, 7, 8);
+        halt_after_flag(0, 13, 14);
 
         pulse(4, 2);
 

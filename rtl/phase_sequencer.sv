@@ -2,9 +2,10 @@
 // latches width and gap, waits LEAD_CYCLES clocks for the current DAC's bias to recover from the
 // new code, then runs the cathodic phase, the interphase gap, the anodic phase and one tail cycle.
 // The channel then rests with the return switch closed for as many cycles as the pulse took, and
-// takes no start until the rest is over. halt from the clock watch resets it like rst_n, and the
-// compliance comparators are sampled in their phases into the clip flag, held until the next start.
-// Every output comes straight from a flip-flop, because the enables drive the analog switches
+// takes no start until the rest is over. halt from the clock watch resets the pulse like rst_n.
+// The compliance comparators are sampled in their phases into the clip flag, held until the next
+// start. halt keeps the compliance result of the pulse that it ends, and only rst_n clears it.
+// Every enable comes straight from a flip-flop, because the enables drive the analog switches
 // through buffers and must not glitch.
 
 `timescale 1ns / 1ps
@@ -100,30 +101,18 @@ module phase_sequencer #(
         endcase
     end
 
-    // Compliance flags. Each comparator is taken through one flop before use, because it
-    // changes at any time, and counts only if that sample fell inside its own phase.
-    logic over_cat_q, over_ano_q, cat_sampled, ano_sampled, clip_pending, over_seen;
-
-    assign over_seen = (cat_sampled && over_cat_q) || (ano_sampled && over_ano_q);
-
-    // Registers
+    // Registers of the pulse
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state        <= STANDBY;
-            count        <= '0;
-            width_q      <= 8'd1;
-            gap_q        <= 8'd1;
-            start_q      <= 1'b1;
-            cat_en       <= 1'b0;
-            ano_en       <= 1'b0;
-            ret_en       <= 1'b1;
-            busy         <= 1'b0;
-            over_cat_q   <= 1'b0;
-            over_ano_q   <= 1'b0;
-            cat_sampled  <= 1'b0;
-            ano_sampled  <= 1'b0;
-            clip_pending <= 1'b0;
-            clip         <= 1'b0;
+            state   <= STANDBY;
+            count   <= '0;
+            width_q <= 8'd1;
+            gap_q   <= 8'd1;
+            start_q <= 1'b1;
+            cat_en  <= 1'b0;
+            ano_en  <= 1'b0;
+            ret_en  <= 1'b1;
+            busy    <= 1'b0;
         end else begin
             state   <= state_next;
             count   <= count_next;
@@ -133,24 +122,48 @@ module phase_sequencer #(
             ret_en  <= (state_next == STANDBY) || (state_next == REST);
             busy    <= (state_next != STANDBY);
 
+            if (accept) begin
+                width_q <= (width == 8'd0) ? 8'd1 : width;
+                gap_q   <= (gap == 8'd0) ? 8'd1 : gap;
+            end
+        end
+    end
+
+    // Compliance flags. Each comparator is taken through one flop before use, because it
+    // changes at any time, and counts only if that sample fell inside its own phase.
+    // These registers are cleared by rst_n alone, so a pulse that halt ends keeps its result.
+    logic over_cat_q, over_ano_q, cat_sampled, ano_sampled, clip_pending, clip_q, over_seen;
+
+    assign over_seen = (cat_sampled && over_cat_q) || (ano_sampled && over_ano_q);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            over_cat_q   <= 1'b0;
+            over_ano_q   <= 1'b0;
+            cat_sampled  <= 1'b0;
+            ano_sampled  <= 1'b0;
+            clip_pending <= 1'b0;
+            clip_q       <= 1'b0;
+        end else begin
             over_cat_q  <= over_cat;
             over_ano_q  <= over_ano;
             cat_sampled <= (state == CATHODIC);
             ano_sampled <= (state == ANODIC);
 
             if (accept) begin
-                width_q      <= (width == 8'd0) ? 8'd1 : width;
-                gap_q        <= (gap == 8'd0) ? 8'd1 : gap;
                 clip_pending <= 1'b0;
-                clip         <= 1'b0;
+                clip_q       <= 1'b0;
             end else begin
                 if (over_seen)
                     clip_pending <= 1'b1;
                 // the last anodic sample arrives in the tail cycle
                 if (state == TAIL)
-                    clip <= clip_pending || over_seen;
+                    clip_q <= clip_pending || over_seen;
             end
         end
     end
+
+    // The clock has stopped when halt comes, so the pulse's pending result is shown at once.
+    assign clip = clip_q || (halt && (clip_pending || over_seen));
 
 endmodule
