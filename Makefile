@@ -95,7 +95,7 @@ $(VENV)/.done: pyproject.toml
 PULSE_BUILD = $(BUILD)/pulse
 
 pulse: rtl cells layout model venv
-	signoff sim signoff/maastim.toml channel --corner tt --at r_tissue=2500 --out $(PULSE_BUILD)
+	signoff sim signoff/maastim.toml channel --corner tt --out $(PULSE_BUILD)
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(PULSE_BUILD) $(PULSE_BUILD) --only pulse \
 	  --label "make pulse, $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')"
 	@echo "plot: $(PULSE_BUILD)/pulse.png"
