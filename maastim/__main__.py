@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, flow
+from . import benches, flow, receiver
 from .data import MeasurementError, check_finite, print_figures
 
 BENCHES = {
@@ -20,6 +20,8 @@ BENCHES = {
     "startup": benches.startup,
     "standby": benches.standby,
     "pulse_train": benches.pulse_train,
+    "clock_receiver": receiver.staircase_figures,
+    "clock_glitch_block": receiver.glitch_figures,
     "flow": flow.figures,
 }
 
