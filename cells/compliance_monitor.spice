@@ -48,18 +48,28 @@ XCO2 cb1 co2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 XCO3 over_cat cb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XCO4 over_cat cb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* anodic enable, inverted
+* anodic enable, inverted and at vcc level
+* A starved comparator reads as out of compliance, so the branches fed from vcc are enabled
+* at vcc level and keep their current when vdd sags. The latch must still flip on a 1.2 V
+* enable, so its pull-ups are weaker than the cathodic latch's.
 XAI1 ano_n ano_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XAI2 ano_n ano_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XAL1 ano_l ano_h vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L, loses to a 1.2 V pull-down at 5.5 V
+XAL2 ano_h ano_l vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L, loses to a 1.2 V pull-down at 5.5 V
+XAL3 ano_l ano_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, beats XAL1 with a 1.2 V gate; sees only vdd
+XAL4 ano_h ano_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, beats XAL1 with a 1.2 V gate; sees only vdd
 
 * reference: a follower on vcp at low density sits below the output cascode's source
 XAR1 ar vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of the vcp diode
 XAR2 ak vcp ar vcc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1/30 of the output cascode's density
-XAR3 ak ano_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
+XAR3 ak ano_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable at vcc level, only HV devices on ak
 
 * anodic comparator, NMOS pair
+* XAT1 is a 1.8 V device, so its drain is held by a cascode at vcn, as the array's are,
+* and the vcc-level enable sits above that cascode.
 XAT1 at1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ quarter unit tail
-XAT2 at ano_en at1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable and cascode for the LV tail
+XAT2 at2 vcn at1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode at vcn, holds at1 near 0.8 V at any vdd
+XAT3 at ano_h at2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable at vcc level, as wide as the cascode
 XA1 ad elec at vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for offset
 XA2 ao ar at vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for offset
 XA3 ad ad vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, weak inversion like the pair
@@ -68,7 +78,7 @@ XA4 ao ad vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * second stage, a current carried down into the vdd domain
 XA5S as1 vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a fifth of the vcp diode
 XA5 as2 ao as1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off while elec is past the reference
-XA6 an ano_en as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
+XA6 an ano_h as2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable at vcc level; XA7 holds an under 0.8 V
 XA7 an an vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ receiving diode
 XA8 ao2 an vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=8 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ six times XA7: at fs and 0 C the long-L copies give XA5S under half of the pull-up
 XAB1 ab vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ quarter unit
@@ -88,4 +98,5 @@ CWN nd vss 10f
 CWE elec vss 10f
 CWR rc vss 5f
 CWA ar vss 5f
+CWH ano_h vss 5f
 .ends compliance_monitor

@@ -22,7 +22,7 @@ NETLIST = {
     "sequencer": "RTL in Icarus",
     "flow": "routed sequencer",
     **{bench: f"{CHANNEL}, sequencer RTL"
-       for bench in ("channel", "code_step", "clock_stop", "clock_pause")},
+       for bench in ("channel", "code_step", "clock_stop", "clock_pause", "clip")},
 }
 ROW_NETLIST = {
     "model_agreement": f"model against the transistors ({CHANNEL})",

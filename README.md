@@ -47,7 +47,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | level_shifter | cells/level_shifter.spice | 0/vdd to 0/vcc, four instances, forced low by hold |
 | supply_guard | cells/supply_guard.spice | holds every shifter low until vdd is valid |
 | clock_watch | cells/clock_watch.spice | missing-clock detector: two timing capacitors restarted by every clock edge, a sink of a tenth of a unit current, halt latched about 4.5 us after the last edge while busy, cleared by rst_n |
-| compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano |
+| compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano. The anodic comparator is enabled at vcc level, so a vdd sag to 1.2 V at the start of its phase does not raise over_ano |
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, cathodic, gap, anodic, tail and rest from latched width and gap, started by a rising edge of start, reset by rst_n or halt, clip from the comparators sampled in their phases |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
 | stim_channel model | models/stim_channel.va | Verilog-A model of the analog top for OpenVAF, with its parameters taken from block benches at each corner |

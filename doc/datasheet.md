@@ -102,7 +102,7 @@ Between the sequencer and the switches, the nonoverlap block keeps the steering 
 
 **Clock and halt.** The clock watch is armed while busy is high and rst_n is high. The host may stop the clock or start it late whenever busy is low, and must keep it running while busy is high, the rest included: a clock that stops for about 4.5 us while busy asserts halt, which resets the sequencer (both steering switches off, the return switch closed) and holds until rst_n is pulsed low. At full scale a stopped clock delivers under 2 nC after its last edge (clock_stop_charge row).
 
-**Compliance flag.** clip reports that a pulse left the compliance range, for example a load above about 3 kohm at full scale. The comparators trip beyond the specified swing of vcc/2 +- 1.05 V and before the phase current has fallen by 1 %. A host should lower the amplitude or check the electrode when clip is set, because such a pulse is no longer charge balanced.
+**Compliance flag.** clip reports that a pulse left the compliance range, for example a load above about 3 kohm at full scale. The comparators trip beyond the specified swing of vcc/2 +- 1.05 V and before the phase current has fallen by 1 %. A host should lower the amplitude or check the electrode when clip is set, because such a pulse is no longer charge balanced. A sag of vdd to 1.2 V for 2 us across the start of the anodic phase leaves clip clear for a pulse within compliance and set for one outside it (clip_dip_clear and clip_dip_set rows).
 
 **Electrode pin short.** With the pin held at 0 V in a cathodic phase the dummy path is gated off, and the pin sources no more than a few nanoamps (pin_short_sourced row).
 
