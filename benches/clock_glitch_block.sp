@@ -3,7 +3,7 @@ maastim clock receiver on the channel's vbn, 1 MHz clock with pulses and notches
 .include $ROOT/cells/stim_channel.spice
 .include $ROOT/cells/clock_receiver.spice
 
-.param t_stop = 22.5u
+.param t_stop = 25.5u
 .csparam stop_time = {t_stop}
 
 * supplies; the receiver draws through its own ammeter
@@ -38,23 +38,26 @@ rsense elec es 10
 cblock es eb 1u
 rtissue eb ret 2.5k
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk_top rst_top busy_top halt_top over_cat over_ano stim_channel
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk_top rst_top busy_top halt_top over_cat over_ano clk_int_top stim_channel
 
-* clean clock as a sum of bursts of four cycles: 50 % duty, then 45 and 55 % with 5 ns
-* edges, and 45 and 55 % with 50 ns edges
-vclk50 clean_a 0 PULSE(0 {vdd} 2u 5n 5n {0.5u-5n} 1u 4)
-vclk45 clean_b clean_a PULSE(0 {vdd} 6u 5n 5n {0.45u-5n} 1u 4)
-vclk55 clean_c clean_b PULSE(0 {vdd} 10u 5n 5n {0.55u-5n} 1u 4)
-vclk45s clean_d clean_c PULSE(0 {vdd} 14u 50n 50n {0.45u-50n} 1u 4)
-vclk55s clean clean_d PULSE(0 {vdd} 18u 50n 50n {0.55u-50n} 1u 4)
+* clean clock as a sum of bursts: seven cycles at 50 % duty, then four each at 45 and 55 %
+* with 5 ns edges, and at 45 and 55 % with 50 ns edges
+vclk50 clean_a 0 PULSE(0 {vdd} 2u 5n 5n {0.5u-5n} 1u 7)
+vclk45 clean_b clean_a PULSE(0 {vdd} 9u 5n 5n {0.45u-5n} 1u 4)
+vclk55 clean_c clean_b PULSE(0 {vdd} 13u 5n 5n {0.55u-5n} 1u 4)
+vclk45s clean_d clean_c PULSE(0 {vdd} 17u 50n 50n {0.45u-50n} 1u 4)
+vclk55s clean clean_d PULSE(0 {vdd} 21u 50n 50n {0.55u-50n} 1u 4)
 
-* Notches of 5, 50 and 100 ns in the first three high halves and pulses of the same
-* lengths in the low halves, 5 ns edges, each starting 0.32 us into its half so that
-* clk_int has followed the last edge at every corner and the timers are back before the next.
+* Notches of 5, 50 and 100 ns in high halves and pulses of the same lengths in low halves,
+* 5 ns edges. In the cycles from 2 to 4 us each starts 0.32 us into its half, after the
+* level has been taken; from 5 to 7 us each starts 0.06 us into its half, before.
 vglitch clk_s clean PWL(0 0
 + 2.32u 0 2.325u {-vdd} 2.33u 0 2.82u 0 2.825u {vdd} 2.83u 0
 + 3.32u 0 3.325u {-vdd} 3.37u {-vdd} 3.375u 0 3.82u 0 3.825u {vdd} 3.87u {vdd} 3.875u 0
-+ 4.32u 0 4.325u {-vdd} 4.42u {-vdd} 4.425u 0 4.82u 0 4.825u {vdd} 4.92u {vdd} 4.925u 0)
++ 4.32u 0 4.325u {-vdd} 4.42u {-vdd} 4.425u 0 4.82u 0 4.825u {vdd} 4.92u {vdd} 4.925u 0
++ 5.06u 0 5.065u {-vdd} 5.07u 0 5.56u 0 5.565u {vdd} 5.57u 0
++ 6.06u 0 6.065u {-vdd} 6.11u {-vdd} 6.115u 0 6.56u 0 6.565u {vdd} 6.61u {vdd} 6.615u 0
++ 7.06u 0 7.065u {-vdd} 7.16u {-vdd} 7.165u 0 7.56u 0 7.565u {vdd} 7.66u {vdd} 7.665u 0)
 rclk clk_s clk 1k
 
 * receiver and its load: the watch's clock inverter and a wire

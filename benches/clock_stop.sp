@@ -4,7 +4,9 @@ maastim clock stopped in a phase, whole channel with its sequencer, code 255
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * stop_case 0 and 1 stop the clock in the cathodic phase, 2 and 3 in the anodic phase;
-* the odd cases leave it stuck high after a rising edge, the even ones low after a falling edge
+* the odd cases leave it stuck high after a rising edge, the even ones low after a falling
+* edge. Cases 4 to 7 stop it in the cathodic phase partway through a falling edge, held at
+* 0.35, 0.5, 0.65 and 0.47 of vdd.
 .param stop_case = 0
 .param tclk = 1u
 .param edge = 5n
@@ -12,8 +14,9 @@ maastim clock stopped in a phase, whole channel with its sequencer, code 255
 .param pulse_width = 20
 .param pulse_gap = 2
 .param t_start = 3.2u
-.param cycles = {stop_case < 2 ? 15 : 38}
-.param stuck_high = {stop_case - 2*floor(stop_case/2)}
+.param cycles = {(stop_case == 2 || stop_case == 3) ? 38 : 15}
+.param stuck_high = {stop_case < 4 ? stop_case - 2*floor(stop_case/2) : 0}
+.param hold_level = {stop_case < 4 ? stuck_high : (stop_case < 7 ? 0.35 + 0.15*(stop_case - 4) : 0.47)}
 .param t_last_edge = {tclk/2 + (cycles - 0.5 + 0.5*stuck_high)*tclk}
 .param t_stop = {t_last_edge + 12u}
 .csparam logic_high = {vdd}
@@ -31,9 +34,10 @@ iref 0 iref 12.549u
 rref iref 0 100meg
 cref iref 0 5p
 
-* clock for a number of cycles, then held low or stepped high; reset and start; 5 ns edges through 1 kohm
+* clock for a number of cycles, then held low, high or at a level between; reset and start;
+* 5 ns edges through 1 kohm
 vclk clk_p 0 PULSE(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk} {cycles})
-vclk_hold clk_s clk_p PWL(0 0 {t_last_edge} 0 {t_last_edge+edge} {vdd*stuck_high})
+vclk_hold clk_s clk_p PWL(0 0 {t_last_edge} 0 {t_last_edge+edge} {vdd*hold_level})
 rclk clk_s clk 1k
 vrst rst_s 0 PWL(0 0 1.2u 0 {1.2u+edge} {vdd})
 rrst rst_s rst_n 1k
@@ -50,7 +54,7 @@ cblock es eb 1u
 rtissue eb ret 2.5k
 .ic v(es)={vcc/2} v(eb)={vcc/2}
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano clk_int stim_channel
 
 .option method=gear
 .control

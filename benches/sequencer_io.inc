@@ -1,6 +1,6 @@
 * Phase sequencer of a whole-channel bench: width and gap pins, the sequencer RTL in Icarus
 * through d_cosim, and its output buffers. The deck sets pulse_width and pulse_gap and drives
-* clk, rst_n and start; halt, over_cat and over_ano come from the channel.
+* clk, rst_n and start; clk_int, halt, over_cat and over_ano come from the channel.
 
 * width and gap, static, through 1 kohm
 vw7 w7_s 0 {vdd*bit(pulse_width,7)}
@@ -36,8 +36,9 @@ rg1 g1_s gap1 1k
 vg0 g0_s 0 {vdd*bit(pulse_gap,0)}
 rg0 g0_s gap0 1k
 * Both bridge thresholds sit at vdd/2. A band between them would hand x to Icarus
-* on every edge, and a 0-x-1 clock counts as two rising edges.
-ain [clk rst_n start width7 width6 width5 width4 width3 width2 width1 width0 gap7 gap6 gap5 gap4 gap3 gap2 gap1 gap0 halt over_cat over_ano]
+* on every edge, and a 0-x-1 clock counts as two rising edges. The sequencer's clock is the
+* channel's clk_int, from the clock receiver, never the raw pin.
+ain [clk_int rst_n start width7 width6 width5 width4 width3 width2 width1 width0 gap7 gap6 gap5 gap4 gap3 gap2 gap1 gap0 halt over_cat over_ano]
 + [clk_d rst_n_d start_d width7_d width6_d width5_d width4_d width3_d width2_d width1_d width0_d gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d halt_d over_cat_d over_ano_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 

@@ -59,11 +59,15 @@ xn_late2 late1 ramp_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=
 xp_clear halt_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel, as an inverter
 xp_set halt_p late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
 xp_keep halt_b held halt_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-high series stack
-xn_clear halt_b rst_n halt_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_set halt_n late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
-xn_keep halt_n held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
+xn_clear halt_b rst_n halt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: the set takes about 0.1 us
+xn_set halt_n late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: the set takes about 0.1 us
+xn_keep halt_n held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: the set takes about 0.1 us
 xp_held held halt_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n for mobility
 xn_held held halt_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* halt_b carries about 100 fF and is pulled down through long devices, so the latch needs
+* about 0.1 us to set. Without that, whole-channel transients flipped it in one step of a
+* few ns as clk_int switched, with late still low.
+XC_HALT_B halt_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ with the long pull-down, a set of about 0.1 us
 
 * output
 xp_halt halt halt_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pin and a reset input

@@ -1,6 +1,6 @@
 * stim_channel: one stimulator channel, analog top
 .subckt stim_channel vdd vcc vss iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret
-+ clk rst_n busy halt over_cat over_ano
++ clk rst_n busy halt over_cat over_ano clk_int
 
 * current DAC and its bias (iref enters on vbn)
 xbias iref vcn vdum vcp vdd vcc vss bias
@@ -13,8 +13,11 @@ xdgate dg_off dg vdum vss dummy_gate
 xmirror mi elec vcp pu_g park iref vcc vss anodic_mirror
 xreturn elec ret ret_g vss return_switch
 
+* One receiver gives the sequencer and the watch the same clean clock.
+xreceiver clk iref clk_int vdd vss clock_receiver
+
 * fault watch: missing clock, output out of compliance
-xwatch clk rst_n busy iref halt vdd vss clock_watch
+xwatch clk_int rst_n busy iref halt vdd vss clock_watch
 xmonitor nd elec cat_en ano_en iref vcn vcp over_cat over_ano vdd vcc vss compliance_monitor
 
 * switch drive

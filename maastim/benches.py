@@ -192,6 +192,45 @@ def channel(folder: Path, code: int, width_us: float) -> Figures:
     return figures
 
 
+
+# Pulse 0 of the clock_glitch bench is clean, pulses 1 and 2 carry glitches in each phase
+# and pulse 3 runs on a clock with slow edges.
+GLITCH_PULSES = 4
+GLITCHED = (1, 2)
+SLOW_EDGES = 3
+
+
+def clock_glitch(folder: Path) -> Figures:
+    """Each pulse's cathodic against anodic charge, and each glitched or slow-edged phase
+    against the same phase of the clean pulse, in percent."""
+    table = read_table(folder / "glitch.dat", ["time", "isense", "cat", "ano"])
+    time = table["time"]
+    parts = measure.split_pulses(time, table["cat"], table["ano"])
+    if len(parts) != GLITCH_PULSES:
+        raise MeasurementError(f"glitch.dat: {len(parts)} pulses, {GLITCH_PULSES} expected")
+    charges = []
+    for part in parts:
+        edges = measure.phase_edges(time[part], table["cat"][part], table["ano"][part])
+        charges.append(measure.phase_charges(time[part], table["isense"][part], edges))
+
+    clean = charges[0]
+    figures = [("pulses", float(len(parts)))]
+    figures += [
+        ("phase_diff_pct", 100 * abs(cathodic - anodic) / cathodic) for cathodic, anodic in charges
+    ]
+    for pulse in GLITCHED:
+        figures += [
+            ("clean_diff_pct", 100 * abs(charges[pulse][phase] - clean[phase]) / clean[phase])
+            for phase in (0, 1)
+        ]
+    figures += [
+        ("edge_diff_pct", 100 * abs(charges[SLOW_EDGES][phase] - clean[phase]) / clean[phase])
+        for phase in (0, 1)
+    ]
+    for pulse, (cathodic, anodic) in enumerate(charges):
+        figures += [(f"q_cat_{pulse}_nc", cathodic * NC), (f"q_ano_{pulse}_nc", anodic * NC)]
+    return figures
+
 def startup(folder: Path) -> Figures:
     figures = []
     for order in ("vdd_first", "vcc_first"):

@@ -128,6 +128,29 @@ def phase_edges(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> Edges:
     return Edges(*instants)
 
 
+
+def split_pulses(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> list[slice]:
+    """Index ranges of a record of several pulses, one pulse each, cut halfway between one
+    pulse's anodic fall and the next cathodic rise."""
+    check_scale(time)
+    rises, falls = [], []
+    for name, command, wanted, found in (("cat", cat, True, rises), ("ano", ano, False, falls)):
+        top = float(np.max(command))
+        if top <= 0:
+            raise MeasurementError(f"{name} command never goes above 0 V")
+        found += [t for t, rising in crossings(time, command, top / 2) if rising == wanted]
+    if not rises or len(rises) != len(falls):
+        raise MeasurementError(
+            f"{len(rises)} cathodic rises against {len(falls)} anodic falls"
+        )
+    if any(fall <= rise for rise, fall in zip(rises, falls)) or any(
+        rise <= fall for fall, rise in zip(falls, rises[1:])
+    ):
+        raise MeasurementError("cathodic rises and anodic falls do not alternate")
+    cuts = [(fall + rise) / 2 for fall, rise in zip(falls, rises[1:])]
+    bounds = [0] + [int(np.searchsorted(time, cut)) for cut in cuts] + [time.size]
+    return [slice(start, stop) for start, stop in zip(bounds, bounds[1:])]
+
 # DAC linearity
 
 def integer_codes(code: np.ndarray) -> np.ndarray:

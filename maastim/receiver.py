@@ -121,30 +121,47 @@ def staircase_figures(folder: Path):
 class EdgeCheck:
     edges: int
     wrong: int
+    early: int
     rise_delays: list[float]
     fall_delays: list[float]
 
 
-def edge_check(time, clean, out, level_clean, level_out) -> EdgeCheck:
-    """Edges of out against the clean clock: between two clean edges exactly one out edge
-    of the first one's sense must come, and none of the other sense. Each edge missing or
-    extra counts once, and so does any out edge before the first clean edge."""
+def edge_check(time, clean, out, level_clean, level_out, guard) -> EdgeCheck:
+    """Edges of out against the clean clock. Each clean edge owns the span from guard after
+    the clean edge before it to guard after itself, and exactly one out edge, of its own
+    sense, must fall in that span; a glitch may move it earlier but not add or drop one.
+    Each edge missing, extra or of the wrong sense counts once, as does an out edge before
+    the first span. Delays are kept for out edges that follow their clean edge."""
     check_scale(time)
+    if guard <= 0:
+        raise MeasurementError("the guard time must be positive")
     expected = crossings(time, clean, level_clean)
     if not expected:
         raise MeasurementError("the clean clock has no edges")
     found = crossings(time, out, level_out)
 
-    wrong = sum(1 for instant, _ in found if instant < expected[0][0])
+    wrong = 0
+    early = 0
     delays = {True: [], False: []}
-    bounds = [instant for instant, _ in expected[1:]] + [float(time[-1]) + 1]
-    for (start, rising), stop in zip(expected, bounds):
-        inside = [(instant, sense) for instant, sense in found if start <= instant < stop]
+    starts = [float(time[0]) - 1] + [instant + guard for instant, _ in expected[:-1]]
+    wrong += sum(1 for instant, _ in found if instant <= starts[0])
+    for (edge, rising), start in zip(expected, starts):
+        stop = edge + guard
+        inside = [(instant, sense) for instant, sense in found if start < instant <= stop]
         same = [instant for instant, sense in inside if sense == rising]
         wrong += abs(len(same) - 1) + (len(inside) - len(same))
         if len(same) == 1:
-            delays[rising].append(same[0] - start)
-    return EdgeCheck(len(expected), wrong, delays[True], delays[False])
+            if same[0] >= edge:
+                delays[rising].append(same[0] - edge)
+            else:
+                early += 1
+    last = expected[-1][0] + guard
+    wrong += sum(1 for instant, _ in found if instant > last)
+    return EdgeCheck(len(expected), wrong, early, delays[True], delays[False])
+
+
+# Longest delay from an input edge to clk_int that the check accepts
+EDGE_GUARD = 50e-9
 
 
 def glitch_figures(folder: Path):
@@ -153,8 +170,12 @@ def glitch_figures(folder: Path):
     if np.any(logic <= 0):
         raise MeasurementError("vdd is not positive")
     half = float(np.min(logic)) / 2
-    result = edge_check(time, table["clean"], table["out"], half, half)
-    figures = [("wrong_edges", float(result.wrong)), ("clock_edges", float(result.edges))]
+    result = edge_check(time, table["clean"], table["out"], half, half, EDGE_GUARD)
+    figures = [
+        ("wrong_edges", float(result.wrong)),
+        ("clock_edges", float(result.edges)),
+        ("early_edges", float(result.early)),
+    ]
     for name, delays in (("delay_rise_us", result.rise_delays),
                          ("delay_fall_us", result.fall_delays)):
         if not delays:

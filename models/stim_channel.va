@@ -10,11 +10,12 @@
 `define LEVEL(pin) (0.5 * (1 + tanh((V(pin, vss) - 0.5 * V(vdd, vss)) / v_logic)))
 
 module stim_channel(vdd, vcc, vss, iref, code0, code1, code2, code3, code4, code5, code6, code7,
-                    cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano);
+                    cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano,
+                    clk_int);
 inout vdd, vcc, vss, iref, code0, code1, code2, code3, code4, code5, code6, code7;
-inout cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano;
+inout cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano, clk_int;
 electrical vdd, vcc, vss, iref, code0, code1, code2, code3, code4, code5, code6, code7;
-electrical cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano;
+electrical cat_en, ano_en, ret_en, elec, ret, clk, rst_n, busy, halt, over_cat, over_ano, clk_int;
 
 // Phase states, 0 to 1 V. Each is a 1 ohm resistor with tau farads across it.
 electrical cat_state, ano_state, ret_state;
@@ -74,8 +75,9 @@ parameter real tau_ret = 10e-9 from (0:inf);
 parameter real v_logic = 0.02 from (0:inf);
 
 // Fault outputs. The clock watch is a timer, which a continuous-time model cannot hold, so
-// halt stays low. The compliance flags trip at fixed distances beyond the specified swing
-// (vcc/2 +- 1.05 V), not fitted to a bench.
+// halt stays low, and clk_int follows clk without the receiver's filter delay. The compliance
+// flags trip at fixed distances beyond the specified swing (vcc/2 +- 1.05 V), not fitted to a
+// bench.
 parameter real v_trip_cat = 1.1 from (0:inf);
 parameter real v_trip_ano = 1.1 from (0:inf);
 parameter real r_logic = 1e3 from (0:inf);
@@ -147,6 +149,7 @@ analog begin
     beyond_cat = 0.5 * (1 + tanh((0.5 * V(vcc, vss) - v_trip_cat - V(elec, vss)) / v_logic));
     beyond_ano = 0.5 * (1 + tanh((V(elec, vss) - 0.5 * V(vcc, vss) - v_trip_ano) / v_logic));
     I(halt, vss) <+ V(halt, vss) / r_logic;
+    I(clk_int, vss) <+ (V(clk_int, vss) - V(vdd, vss) * `LEVEL(clk)) / r_logic;
     I(over_cat, vss) <+ (V(over_cat, vss) - V(vdd, vss) * cat * beyond_cat) / r_logic;
     I(over_ano, vss) <+ (V(over_ano, vss) - V(vdd, vss) * ano * beyond_ano) / r_logic;
 end

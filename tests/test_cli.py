@@ -24,7 +24,7 @@ from test_measure import (
 )
 
 ROOT = Path(__file__).resolve().parents[1]
-LINE = re.compile(r"^([a-z_]+) = (\S+)$")
+LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
 def write_wrdata(path, columns):
@@ -415,3 +415,44 @@ def test_pulse_train_rejects_bad_data(tmp_path, fault):
         columns["vcap"][3] = np.nan
     write_wrdata(tmp_path / "train.dat", columns)
     assert_failed(run("pulse_train", tmp_path))
+
+
+# Clock glitches
+
+def glitch_case(charges):
+    from test_measure import pulse_train_case
+
+    time, isense, cat, ano = pulse_train_case(charges)
+    return {"time": time, "isense": isense, "cat": cat, "ano": ano}
+
+
+def test_clock_glitch(tmp_path):
+    # pulse 1 loses a cycle in its cathodic phase, pulse 3 runs 1 % long in its anodic one
+    amplitudes = [(400e-6, 399e-6), (320e-6, 399e-6), (400e-6, 399e-6), (400e-6, 403e-6)]
+    write_wrdata(tmp_path / "glitch.dat", glitch_case(amplitudes))
+    phase = [100 * abs(c - a) / c for c, a in amplitudes]
+    expected = [("pulses", 4)] + [("phase_diff_pct", value) for value in phase]
+    expected += [("clean_diff_pct", 20.0), ("clean_diff_pct", 0.0)]
+    expected += [("clean_diff_pct", 0.0), ("clean_diff_pct", 0.0)]
+    expected += [("edge_diff_pct", 0.0), ("edge_diff_pct", 100 * 4 / 399)]
+    for number, (cathodic, anodic) in enumerate(amplitudes):
+        expected += [
+            (f"q_cat_{number}_nc", cathodic * 5e-6 * 1e9),
+            (f"q_ano_{number}_nc", anodic * 5e-6 * 1e9),
+        ]
+    check(run("clock_glitch", tmp_path), expected, rel=1e-5, abs=1e-6)
+
+
+@pytest.mark.parametrize("fault", ["three_pulses", "no_isense", "text"])
+def test_clock_glitch_rejects_bad_data(tmp_path, fault):
+    amplitudes = [(400e-6, 399e-6)] * (3 if fault == "three_pulses" else 4)
+    columns = glitch_case(amplitudes)
+    if fault == "no_isense":
+        columns.pop("isense")
+    path = tmp_path / "glitch.dat"
+    write_wrdata(path, columns)
+    if fault == "text":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e-", "q-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    assert_failed(run("clock_glitch", tmp_path))

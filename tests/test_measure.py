@@ -523,3 +523,45 @@ def test_pick_codes_rejects_wrong_codes(codes):
     code = np.array(codes, dtype=float)
     with pytest.raises(MeasurementError):
         measure.pick_codes(code, np.ones_like(code), measure.CARRY_CODES)
+
+
+# Records of several pulses
+
+def pulse_train_case(charges, period=34 * US, width=5 * US, gap=2 * US, first=6.5 * US):
+    """Commands and sense current of pulses with the given (cathodic, anodic) amplitudes in A."""
+    time = np.arange(0, first + len(charges) * period, 2e-9)
+    cat = np.zeros_like(time)
+    ano = np.zeros_like(time)
+    isense = np.zeros_like(time)
+    for number, (cathodic, anodic) in enumerate(charges):
+        rise = first + number * period
+        edges = (rise, rise + width, rise + width + gap, rise + 2 * width + gap)
+        pulse_cat, pulse_ano = commands(time, edges)
+        cat += pulse_cat
+        ano += pulse_ano
+        isense += -cathodic * pulse_cat / 1.8 + anodic * pulse_ano / 5.0
+    return time, isense, cat, ano
+
+
+def test_split_pulses_one_pulse_each():
+    amplitudes = [(400 * UA, 399 * UA), (320 * UA, 330 * UA), (100 * UA, 90 * UA)]
+    time, isense, cat, ano = pulse_train_case(amplitudes)
+    parts = measure.split_pulses(time, cat, ano)
+    assert len(parts) == 3
+    for part, (cathodic, anodic) in zip(parts, amplitudes):
+        edges = measure.phase_edges(time[part], cat[part], ano[part])
+        q_cat, q_ano = measure.phase_charges(time[part], isense[part], edges)
+        assert q_cat == pytest.approx(cathodic * 5 * US, rel=1e-6)
+        assert q_ano == pytest.approx(anodic * 5 * US, rel=1e-6)
+
+
+def test_split_pulses_needs_whole_pulses():
+    time, isense, cat, ano = pulse_train_case([(400 * UA, 400 * UA)] * 2)
+    # the second pulse's anodic phase is missing
+    with pytest.raises(MeasurementError):
+        measure.split_pulses(time, cat, np.where(time < 30 * US, ano, 0.0))
+    # an anodic phase ahead of its cathodic one
+    with pytest.raises(MeasurementError):
+        measure.split_pulses(time, ano / 5.0 * 1.8, cat / 1.8 * 5.0)
+    with pytest.raises(MeasurementError):
+        measure.split_pulses(time, np.zeros_like(cat), ano)

@@ -169,48 +169,71 @@ def glitch_table(out_edges, extra=()):
             "idd": np.full(time.size, 1e-6)}
 
 
+GUARD = 50e-9
+
+
 def check_edges(columns):
-    return receiver.edge_check(columns["time"], columns["clean"], columns["out"], VDD / 2, VDD / 2)
+    return receiver.edge_check(
+        columns["time"], columns["clean"], columns["out"], VDD / 2, VDD / 2, GUARD
+    )
 
 
 def test_edges_delayed_clock():
-    delays = [0.2 * US, 0.25 * US] * 3
+    delays = [10e-9, 20e-9] * 3
     result = check_edges(glitch_table([e + d for e, d in zip(EDGES, delays)]))
     assert result.edges == 6
     assert result.wrong == 0
-    assert result.rise_delays == pytest.approx([0.2 * US] * 3, abs=1e-10)
-    assert result.fall_delays == pytest.approx([0.25 * US] * 3, abs=1e-10)
+    assert result.early == 0
+    assert result.rise_delays == pytest.approx([10e-9] * 3, abs=1e-10)
+    assert result.fall_delays == pytest.approx([20e-9] * 3, abs=1e-10)
+
+
+def test_edges_moved_earlier_count_right():
+    # a late notch moves the fall at 3.45 us to 3.3 us, a late pulse the rise at 4 us to 3.9 us
+    out = [e + 10e-9 for e in EDGES]
+    out[3] = 3.3 * US
+    out[4] = 3.9 * US
+    result = check_edges(glitch_table(out))
+    assert result.wrong == 0
+    assert result.early == 2
+    assert len(result.rise_delays) == 2 and len(result.fall_delays) == 2
 
 
 def test_edges_extra_pulse():
-    out = [e + 0.2 * US for e in EDGES]
+    out = [e + 10e-9 for e in EDGES]
     result = check_edges(glitch_table(out, extra=[2.8 * US, 2.85 * US]))
     assert result.wrong == 2
 
 
 def test_edges_missing_half_period():
-    out = [e + 0.2 * US for e in EDGES]
+    out = [e + 10e-9 for e in EDGES]
     result = check_edges(glitch_table(out[:2] + out[4:]))
     assert result.wrong == 2
     assert len(result.rise_delays) == 2
 
 
 def test_edges_late_edge_counts_twice():
-    out = [e + 0.2 * US for e in EDGES]
-    out[3] = EDGES[4] + 0.1 * US
-    out[4] = EDGES[4] + 0.3 * US
+    # an edge beyond the guard is missing from its own span and extra in the next
+    out = [e + 10e-9 for e in EDGES]
+    out[3] = EDGES[3] + 0.1 * US
     result = check_edges(glitch_table(out))
     assert result.wrong == 2
 
 
 def test_edges_before_the_clock():
-    out = [e + 0.2 * US for e in EDGES]
+    out = [e + 10e-9 for e in EDGES]
     result = check_edges(glitch_table(out, extra=[0.5 * US, 0.7 * US]))
     assert result.wrong == 2
 
 
+def test_edges_after_the_clock():
+    out = [e + 10e-9 for e in EDGES]
+    result = check_edges(glitch_table(out, extra=[5.2 * US, 5.4 * US]))
+    assert result.wrong == 2
+
+
 def test_edges_without_clock_fails():
-    columns = glitch_table([e + 0.2 * US for e in EDGES])
+    columns = glitch_table([e + 10e-9 for e in EDGES])
     columns["clean"] = np.zeros_like(columns["clean"])
     with pytest.raises(MeasurementError, match="no edges"):
         check_edges(columns)
@@ -218,17 +241,17 @@ def test_edges_without_clock_fails():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_glitch_cli_shortest_and_longest(tmp_path, order):
-    rise = [0.15 * US, 0.2 * US, 0.25 * US][::order]
-    fall = [0.22 * US, 0.18 * US, 0.28 * US][::order]
+    rise = [5e-9, 10e-9, 25e-9][::order]
+    fall = [22e-9, 8e-9, 28e-9][::order]
     delays = [value for pair in zip(rise, fall) for value in pair]
     write_wrdata(tmp_path / "glitch.dat", glitch_table([e + d for e, d in zip(EDGES, delays)]))
     found = figures(run("clock_glitch_block", tmp_path))
     assert [name for name, _ in found] == [
-        "wrong_edges", "clock_edges", "delay_rise_us", "delay_rise_us",
+        "wrong_edges", "clock_edges", "early_edges", "delay_rise_us", "delay_rise_us",
         "delay_fall_us", "delay_fall_us", "idd_running_ua",
     ]
     values = [value for _, value in found]
-    assert values == pytest.approx([0, 6, 0.15, 0.25, 0.18, 0.28, 1], abs=1e-4)
+    assert values == pytest.approx([0, 6, 0, 0.005, 0.025, 0.008, 0.028, 1], abs=1e-5)
 
 
 def test_glitch_cli_fails_without_data(tmp_path):
@@ -242,7 +265,7 @@ def test_glitch_cli_fails_when_out_never_moves(tmp_path):
 
 
 def test_glitch_cli_fails_on_a_missing_column(tmp_path):
-    columns = glitch_table([e + 0.2 * US for e in EDGES])
+    columns = glitch_table([e + 10e-9 for e in EDGES])
     del columns["clean"]
     write_wrdata(tmp_path / "glitch.dat", columns)
     assert_failed(run("clock_glitch_block", tmp_path))
