@@ -40,12 +40,22 @@ rbusy 0 busy 1k
 
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
 
+.include $ROOT/benches/dc_start.inc
+
 .control
-save vhold#branch elec xdut.cat_g xdut.ano_g xdut.pu_g vcc
+save vhold#branch elec xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
 let low = vcc_level / 2 - 1.05
 let high = vcc_level / 2 + 1.05
 
-* cathodic
+* cathodic, guesses seeded at mid-rail
+alter vren dc=0
+alter vcat dc=$&logic_high
+op
+foreach net vcp vcn vdum dref mi
+  let seed = v(xdut.$net)
+  alterparam start_$net = $&seed
+end
+reset
 alter vren dc=0
 alter vcat dc=$&logic_high
 dc vhold $&low $&high 0.021
@@ -54,8 +64,18 @@ let i_cat = -i(vhold)
 let velec = v(elec)
 let cat_plot_ok = gate_ok
 
-* anodic
-alter vcat dc=0
+* anodic, guesses seeded at mid-rail
+alterparam start_cathodic = 0
+reset
+alter vren dc=0
+alter vano dc=$&logic_high
+op
+foreach net vcp vcn vdum dref mi
+  let seed = v(xdut.$net)
+  alterparam start_$net = $&seed
+end
+reset
+alter vren dc=0
 alter vano dc=$&logic_high
 dc vhold $&low $&high 0.021
 let gate_ok = vecmin(v(xdut.ano_g)) gt 0.9 * v(vcc)[0] & vecmin(v(xdut.pu_g)) gt 0.9 * v(vcc)[0]

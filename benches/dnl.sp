@@ -46,8 +46,10 @@ rbusy 0 busy 1k
 
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
 
+.include $ROOT/benches/dc_start.inc
+
 .control
-save vhold#branch xdut.cat_g xdut.ano_g xdut.pu_g vcc
+save vhold#branch xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
 
 * Code 0, full scale, and both sides of every carry: with superposing groups each
 * step's DNL depends only on the carry it crosses, and the groups give INL.
@@ -60,13 +62,32 @@ let unresolved = 0
 
 let phase = 0
 while phase lt 2
+  * Guesses for the phase, seeded at full scale. The seed point itself starts from the
+  * phase's switch drive, else the anodic seed can land where the codes do not converge.
   if phase = 0
     alter vcat dc=$&logic_high
-    alter vano dc=0
   else
-    alter vcat dc=0
+    alterparam start_cathodic = 0
+    reset
+    destroy all
     alter vano dc=$&logic_high
   end
+  foreach bit vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
+    alter $bit dc=$&logic_high
+  end
+  op
+  foreach net vcp vcn vdum dref mi
+    let seed = v(xdut.$net)
+    alterparam start_$net = $&seed
+  end
+  reset
+  destroy all
+  if phase = 0
+    alter vcat dc=$&logic_high
+  else
+    alter vano dc=$&logic_high
+  end
+
   let index = 0
   while index lt points
     let rest = const.code[index]

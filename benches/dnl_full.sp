@@ -51,15 +51,35 @@ rbusy 0 busy 1k
 
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano stim_channel
 
-.control
-save vhold#branch code_v xdut.cat_g xdut.ano_g xdut.pu_g vcc
+.include $ROOT/benches/dc_start.inc
 
-* cathodic
+.control
+save vhold#branch code_v xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
+
+* cathodic, guesses seeded at full scale
+alter vcode dc=255
+op
+foreach net vcp vcn vdum dref mi
+  let seed = v(xdut.$net)
+  alterparam start_$net = $&seed
+end
+reset
 dc vcode 0 255 1
 let i_cat = -i(vhold)
 let cat_ok = vecmin(v(xdut.cat_g)) gt 0.9 * v(vcc)[0]
 
-* anodic
+* anodic, guesses seeded at full scale
+alterparam start_cathodic = 0
+reset
+alter vcat dc=0
+alter vano dc=$&logic_high
+alter vcode dc=255
+op
+foreach net vcp vcn vdum dref mi
+  let seed = v(xdut.$net)
+  alterparam start_$net = $&seed
+end
+reset
 alter vcat dc=0
 alter vano dc=$&logic_high
 dc vcode 0 255 1
