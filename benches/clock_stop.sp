@@ -11,10 +11,10 @@ maastim clock stopped in a phase, whole channel with its sequencer, code 255
 .param tclk = 1u
 .param edge = 5n
 .param pulse_code = 255
-.param pulse_width = 20
+.param pulse_width = 5
 .param pulse_gap = 2
 .param t_start = 3.2u
-.param cycles = {(stop_case == 2 || stop_case == 3) ? 38 : 15}
+.param cycles = {(stop_case == 2 || stop_case == 3) ? 16 : 9}
 .param stuck_high = {stop_case < 4 ? stop_case - 2*floor(stop_case/2) : 0}
 .param hold_level = {stop_case < 4 ? stuck_high : (stop_case < 7 ? 0.35 + 0.15*(stop_case - 4) : 0.47)}
 .param t_last_edge = {tclk/2 + (cycles - 0.5 + 0.5*stuck_high)*tclk}
