@@ -123,7 +123,8 @@ LABEL ?=
 
 datasheet: venv
 	@test -n "$(LABEL)" || { echo "name the run: make datasheet LABEL=\"the CI run of commit ...\""; exit 1; }
-	PYTHONPATH=. $(PYTHON) scripts/datasheet_tables.py signoff/maastim.toml $(RUN) doc/datasheet.md --label "$(LABEL)"
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_tables.py signoff/maastim.toml $(RUN) doc/datasheet.md \
+	  --readme README.md --label "$(LABEL)"
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(RUN) doc --label "$(LABEL)"
 
 # corner crossings, outside CI

@@ -17,6 +17,10 @@ those that the fault blocks answer (23 to 26, 29 and 31). Cases 32 to 34 were fo
 building them. Unless a run is named, the figures come from `signoff sim` at the corner given,
 with the extracted dac_array and every other block schematic, on commit 0563874.
 
+A run of the fail-safe channel under clock, reset and supply faults gave cases 35 to 37, and
+cases 38 to 40 were found while answering them. Their figures come from `signoff sim` on the
+commits of that work, with the extracted dac_array and every other block schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -273,4 +277,64 @@ with the extracted dac_array and every other block schematic, on commit 0563874.
      - Kept, because a watch disarmed in the rest could not catch a sequencer stuck there.
        A host stops the clock only with busy low, as the datasheet says.
      - clock_pause rows (the clock stops after busy falls)
-
+   * - 35
+     - The clock held at 0.846 V after its last edge in a cathodic phase (tt, width 20): halt
+       never came and the phase ran on, 5.5 nC after the stall by 22 us. The watch took clk
+       through its own inverter, whose threshold the level sat on, so neither timing node ran
+       down, while the sequencer read a steady low. The clock_stop bench held at 0.47 of vdd
+       gave 4.80 nC in its 12 us window and no halt on the old channel.
+     - high
+     - clock_receiver, a Schmitt input and a glitch filter, gives clk_int to both the
+       sequencer and the watch, so any steady level is a steady logic level for both. The same
+       case now gives 1.66 nC and halt 4.14 us after the stall at tt.
+     - clock_stop_charge and clock_stop_timeout rows with the clock held at 0.35, 0.47, 0.5 and
+       0.65 of vdd (every corner); receiver_rail row (staircase from 0 to vdd and back)
+   * - 36
+     - One 5 ns clock pulse inside a cathodic phase (tt, width 5) was counted as an edge and
+       ended the phase a cycle early. The clock_glitch bench on the old channel gave every
+       glitched phase 20 % short (1.6 nC against 2.0 nC), pulses and notches of 5 and 50 ns
+       alike, with halt and clip low.
+     - medium
+     - clk_int takes an input edge only when the level before it lasted the filter time
+       (about 0.2 us), so a shorter pulse or notch makes no edge and can only move one edge
+       earlier. Each glitched phase now lies within 0.006 % of the clean pulse.
+     - clock_glitch_balance, clock_glitch_reference, clock_slow_edges and clock_glitch_halt
+       rows; receiver_glitch_edges row (5 to 100 ns glitches early and late in their half
+       periods, 45 and 55 % duty, 5 and 50 ns edges)
+   * - 37
+     - vdd at 1.2 V for 2 us across the anodic start (tt, 2.5 kohm) set clip although the
+       current stayed in compliance: the anodic comparator's enables were gated at vdd level.
+       The clip bench set clip at tt and ss_cold.
+     - low
+     - The anodic enables come from their own vcc-level latch, and the tail takes a cascode
+       at vcn with the enable above it. halt no longer clears the result of the pulse that it
+       ends; only rst_n does.
+     - clip_dip_clear, clip_dip_set, channel_clip_set and clip_halt rows; sequencer bench
+       cases of halt after a compliance flag
+   * - 38
+     - The first receiver timed each clk_int edge by a timer ramp. In the whole channel the
+       simulator placed those crossings only to within its step, so phases of 5 us varied by
+       up to 23 ns, and the watch's halt latch flipped within one step of a few ns as clk_int
+       switched, with the clock running (tt).
+     - medium
+     - Every clk_int edge is taken from an input edge, on the bench's breakpoints, and the
+       timers only qualify it. The watch's latch sets through long devices with about 100 fF
+       on its node, so it needs about 0.1 us. See the design failure notes.
+     - clock_glitch rows; channel_halt, clock_pause_halt, clip_halt rows
+   * - 39
+     - Under signoff's HSPICE mode every DC point of the whole channel restarted Newton from
+       scratch and fell back to gmin stepping: compliance took 299 s and dnl_full 693 s a run
+       at tt.
+     - medium
+     - Each phase of the DC benches solves one seed point and copies its bias nets into
+       nodesets (benches/dc_start.inc): 72 s and 100 s, with the same figures.
+     - each configuration's printed wall time and .ci/run's CPU time
+   * - 40
+     - The receiver's own switching costs the whole-channel benches time: a stopped-clock run
+       took 74 CPU s against 34 s with a plain buffer in its place (tt, 4775 against 2193
+       time points).
+     - low
+     - KLU for every simulation (10 to 40 % less time, same figures), the stopped-clock runs
+       at width 5, and one clip point fewer. What is left is recorded in the README's bench
+       time table.
+     - .ci/run's printed CPU time

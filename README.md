@@ -29,9 +29,10 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
       | halt|   | over_cat, over_ano    +--------------------+
       |     |   +-----------------------| compliance_monitor | <-- node D, elec
       |  +--+----------+                +--------------------+
-      |  | clock_watch | <-- clk, rst_n, busy
+      |  | clock_watch | <-- clk_int, rst_n, busy
       |  +-------------+
    clip, busy, halt out
+   clk --> clock_receiver --> clk_int to the sequencer and the clock watch
 ```
 
 | Block | File | Job |
@@ -46,9 +47,10 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | nonoverlap | cells/nonoverlap.spice | keeps cat and ano exclusive, gives both steering switches the same delay, pulls M_dum's gate off one slow stage after a switch is driven and holds the switch until the gate is back, opens the anodic window (output cut closed, keep-alive off) before M_ano and closes it about 2 ns after, keeps the return switch off around every phase |
 | level_shifter | cells/level_shifter.spice | 0/vdd to 0/vcc, four instances, forced low by hold |
 | supply_guard | cells/supply_guard.spice | holds every shifter low until vdd is valid |
-| clock_watch | cells/clock_watch.spice | missing-clock detector: two timing capacitors restarted by every clock edge, a sink of a tenth of a unit current, halt latched about 4.5 us after the last edge while busy, cleared by rst_n |
-| compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano. The anodic comparator is enabled at vcc level, so a vdd sag to 1.2 V at the start of its phase does not raise over_ano |
-| phase_sequencer | rtl/phase_sequencer.sv | lead-in, cathodic, gap, anodic, tail and rest from latched width and gap, started by a rising edge of start, reset by rst_n or halt, clip from the comparators sampled in their phases |
+| clock_watch | cells/clock_watch.spice | missing-clock detector on clk_int: two timing capacitors restarted by every clock edge, a sink of a tenth of a unit current, halt latched about 4.5 us after the last edge while busy, cleared by rst_n |
+| clock_receiver | cells/clock_receiver.spice | Schmitt input and glitch filter: every clk_int edge is taken from an input edge, and only when the level before it lasted about 0.2 us (two short timers on the unit current); two long timers bring clk_int to a level held about 2 us (power-up, stopped clock); the only clock of the sequencer and of clock_watch |
+| compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase, its enables at vcc level: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano. The anodic comparator is enabled at vcc level, so a vdd sag to 1.2 V at the start of its phase does not raise over_ano |
+| phase_sequencer | rtl/phase_sequencer.sv | lead-in, cathodic, gap, anodic, tail and rest from latched width and gap, started by a rising edge of start, reset by rst_n or halt, clip from the comparators sampled in their phases, kept through halt until rst_n |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
 | stim_channel model | models/stim_channel.va | Verilog-A model of the analog top for OpenVAF, with its parameters taken from block benches at each corner |
 | sequencer flow | flow/ | the sequencer through the PDK's stock OpenROAD flow on sky130hd, slow and fast corners |
@@ -62,59 +64,102 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | vss | ground | | |
 | iref | analog in | 0.7 to 1.1 V | 12.549 uA into the pin (8 units) |
 | code[7:0] | in | vdd | amplitude, binary; must be stable from start to the end of busy |
-| clk | in | vdd | 1 MHz |
+| clk | in | vdd | 1 MHz, 45 to 55 % duty, edges up to 50 ns; through the clock receiver (Schmitt input, pulses and notches under 100 ns ignored) |
+| clk_int | internal | vdd | clk after the clock receiver, a pin of the analog top stim_channel: the clock of the sequencer and of the clock watch |
 | rst_n | in | vdd | asynchronous reset to standby |
-| start | in | vdd | a rising edge sampled on clk in standby latches width and gap and starts one pulse; ignored while busy |
+| start | in | vdd | a rising edge sampled on clk_int (a rising clk edge, a few ns late) in standby latches width and gap and starts one pulse; ignored while busy |
 | width[7:0] | in | vdd | phase width in clock cycles, 0 is taken as 1 |
 | gap[7:0] | in | vdd | interphase gap in clock cycles, 0 is taken as 1 |
 | busy | out | vdd | high from the accepted start to the end of the rest after the pulse |
 | halt | out | vdd | the clock stopped for about 4.5 us while busy; every switch is off and the return switch closed until rst_n |
-| clip | out | vdd | the last pulse left compliance in either phase; held from the end of that pulse to the next accepted start |
+| clip | out | vdd | the last pulse left compliance in either phase; held from the end of that pulse to the next accepted start; a pulse that halt ends shows its result with halt, until rst_n |
 | elec | analog out | 0 to vcc | electrode |
 | ret | analog | vcc/2 | electrode return; elec is tied to it through about 10 kohm in standby |
 
-A pulse runs three lead-in cycles after start is accepted (the bias settles from a code change made with start), then width cycles cathodic, gap cycles, width cycles anodic and one tail cycle. The channel then rests with the return switch closed for as many cycles as the pulse took (2 times width plus gap plus 4), with busy high, and takes the next rising edge of start after that. A start held high gives one pulse. The host may stop the clock or start it late while busy is low. The analog top `stim_channel` takes cat_en, ano_en, ret_en, clk, rst_n and busy from the sequencer and its pins, and gives halt, over_cat and over_ano back to the sequencer.
+A pulse runs three lead-in cycles after start is accepted (the bias settles from a code change made with start), then width cycles cathodic, gap cycles, width cycles anodic and one tail cycle. The channel then rests with the return switch closed for as many cycles as the pulse took (2 times width plus gap plus 4), with busy high, and takes the next rising edge of start after that. A start held high gives one pulse. The host may stop the clock or start it late while busy is low. The analog top `stim_channel` takes cat_en, ano_en, ret_en, clk, rst_n and busy from the sequencer and its pins, and gives clk_int, halt, over_cat and over_ano back to the sequencer. clk_int, the clock after the receiver, is the sequencer's only clock, so the sequencer and the clock watch see the same edges.
 
 ## Results
 
-The latest whole `.ci/run`, on a clean clone of commit ba9d68f with an empty HOME, passed in 1553 s: signoff/dac_array.toml gave SIGNOFF PASS and signoff/maastim.toml SIGNOFF OPEN (1521 s, all five planted faults caught, the clock watch's ten-times capacitor by clock_stop_charge). Its rows, the fault blocks' own rows included, are in the datasheet's electrical characteristics, made from that run's values.csv, with the netlist of each. The fault blocks' worst figures in that run: 1.88 nC after the last clock edge (at most 4), 4.43 to 4.68 us from the last edge to halt (2 to 10), halt 0 in every channel, clock_pause and clock_watch case, clip set with 5 kohm and clear with 2.5 kohm, compliance trip 0.047 V beyond the swing edge and 0.198 V ahead of the 1 % droop point (10 mismatch samples a corner), and 0.003 uA out of a grounded pin. charge_left read 1.09 pC at ss_cold, code 255, and charge_left_hot 1.016 pC at ff_hot, both unmet and listed in signoff/pending (see Known limitations). The table below is from the earlier CI run of commit 6abacb0, before the fault blocks, and is kept for the rows that the new blocks did not move.
+The latest whole `.ci/run`, on a clean clone of commit 7d520c1 with an empty HOME and ../shared beside it, passed (exit 0) in 2446 s of wall time and 12561 s (209 minutes) of CPU time on eight cores, as it prints them. It ran `make pulse` first. signoff/dac_array.toml gave SIGNOFF PASS (14 s) and signoff/maastim.toml SIGNOFF OPEN (1744 s), 57 of its 59 spec items met and all five planted faults caught. The two open items are charge_left (1.081 pC at ss_cold, code 255) and charge_left_hot (1.010 pC at ff_hot), both listed in signoff/pending (see Known limitations). The CPU time is over our own budget of 120 minutes, which signoff/pending lists too.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| DNL, both phases, 30 mismatch samples a corner | at most 0.8 LSB | 0.276 LSB | ss_cold, sample 16 | extracted dac_array, other blocks schematic |
-| Full-scale current, both phases | 380 to 420 uA | 399.77 uA (up to 400.07) | ss_cold | extracted dac_array, other blocks schematic |
-| Output flatness over vcc/2 +- 1.05 V | at most 1 % | 0.073 % | ff_hot, vcc 4.5 V | extracted dac_array, other blocks schematic |
-| Settling at the four phase edges | at most 1 us | 0.035 us | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
-| Charge imbalance at 120 uA, 10 mismatch samples a corner | at most 3 % | 0.885 % | ss_cold, sample 1 | extracted dac_array, other blocks schematic |
-| Standby current at code 0 | at most 40 uA | 11.7 uA | tt | extracted dac_array, other blocks schematic |
-| Model full scale against the transistors, each phase | at most 1 % | 0.0016 % | ss_cold, anodic | model, and extracted dac_array with other blocks schematic |
-| Whole channel with sequencer, charge error per phase, tt | at most 3 % | 0.071 % | tt | extracted dac_array, other blocks schematic, sequencer RTL |
-| Whole channel with sequencer, charge error per phase | at most 6 % | 0.097 % | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
-| Peak electrode current at power-up, either order | at most 4 uA | 0.33 uA | ss_cold, vcc 4.5 V | extracted dac_array, other blocks schematic |
-| Sequencer bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus | RTL |
-| Routed sequencer, worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 797.2 / 0.130 ns | hold at the fast corner | routed sequencer (the flow's own timing) |
-| Routed sequencer, routing DRC, antenna and unrouted nets | 0 | 0 | | routed sequencer |
-| INL (stretch) | at most 1 LSB | 0.014 LSB | tt | extracted dac_array, other blocks schematic |
-| Node D margin over the array drains in standby (own row) | at least 0.2 V | 0.257 V | ss_cold | extracted dac_array, other blocks schematic |
-| vbn at power-up with iref on (own row) | at most 1.95 V | 1.07 V | ss_cold, vcc 5.5 V | extracted dac_array, other blocks schematic |
-| Settling after a code step made with start (own row) | at most 1 us | 0.037 us | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
-| Carry-code DNL against a full sweep (own row) | at most 0.1 LSB | 0.001 LSB | tt | extracted dac_array, other blocks schematic |
-| Blocking-capacitor drift in a pulse train (own row) | at most 0.2 mV | 0.106 mV | ss_cold | extracted dac_array, other blocks schematic, sequencer RTL |
-| Charge left by one pulse, codes 1, 16, 77 and 255 (own row) | at most 1 pC | 0.953 pC | ff_hot, code 255 | extracted dac_array, other blocks schematic |
-| Charge left by one pulse at 70 C, code 255 (own row) | at most 1 pC | 2.17 pC, unmet | ss_cold at 70 C | extracted dac_array, other blocks schematic |
-| Model full-scale current, each phase (own rows) | 380 to 420 uA | 399.77 uA | ss_cold, cathodic | model |
-| Routed sequencer bench mismatches / unknown outputs after reset (own rows) | 0 / 0 | 0 / 0 | Icarus | routed netlist, PDK functional cell models |
-| Array alone, full scale into node D at 1 V (dac_array configuration) | 380 to 420 uA | 399.74 to 399.76 uA | all three corners | extracted dac_array |
+Every figure below comes from that run's values.csv, and the table is written by scripts/datasheet_tables.py (`make datasheet`), the same as the datasheet's electrical characteristics. Each channel bench holds the extracted dac_array with every other block schematic, and the whole-channel benches run the sequencer RTL in Icarus.
 
-The dac_array configuration in the same run passed KLayout's and Magic's DRC with no error, netgen LVS (the circuits match uniquely) and capacitance extraction, and its planted group-bus fault was caught by LVS. The drawn array is 11853 um2. All four planted faults of signoff/maastim.toml were caught: the skipped gap by the sequencer bench, the mirror cascode bias by output_flatness, and the 10 % narrow mirror output device both by full_scale and by the model's own anodic full-scale row.
+<!-- begin generated tables -->
+<!-- generated by scripts/datasheet_tables.py from the CI run of commit 7d520c1; do not edit -->
 
-The charge-left rows are our own aim for the charge that one pulse leaves on the blocking capacitor (1 pC is 0.025 % of a full-scale 10 us phase). The row at 70 C is unmet and listed in signoff/pending, as are two skew crossings (see Corner crossings and the design failure notes).
+Figures from the CI run of commit 7d520c1, the same table as the datasheet's electrical characteristics.
 
-In the whole-channel run at tt the supply currents at code 255 were 399.7 uA from vdd and 11.7 uA from vcc in standby and in the gap, 11.7 uA from vcc in the cathodic phase, and 808 uA from vcc in the anodic phase (mirror input and output).
+| Characteristic | Limit | Typical | Worst | Where | Unit | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| \|DNL\| over all codes, both phases, 4.5 V compliance, every mismatch sample | at most 0.8 | 0.06526 to 0.2662 (samples) | 0.276 | ss_cold vcc=4.5 sample 16 | LSB | extracted dac_array, other blocks schematic | met |
+| Electrode current at code 255, both phases, output at mid-rail, extracted array | 380 to 420 | 399.8 to 400 | 399.8 | ss_cold | uA | extracted dac_array, other blocks schematic | met |
+| Current change over mid-rail +-1.05 V, code 255, both phases, 4.5 V compliance | at most 1 | 0.005882 to 0.04431 | 0.04793 | ff_hot vcc=4.5 | % | extracted dac_array, other blocks schematic | met |
+| Sense-resistor current within 1% of the full-scale step after each of the four phase edges, code 255, both compliance extremes | at most 1 | 0.02685 to 0.04139 | 0.05334 | ss_cold vcc=5.5 | us | extracted dac_array, other blocks schematic | met |
+| Cathodic against anodic charge, 120 uA, 100 us phases, 10 us gap, with mismatch | at most 3 | 0.1758 to 0.5469 (samples) | 0.5834 | ss_cold sample 2 | % | extracted dac_array, other blocks schematic | met |
+| Supply current at code 0 in standby, VDD plus VCC | at most 40 | 11.68 | 11.68 | tt | uA | extracted dac_array, other blocks schematic | met |
+| Full-scale current of the Verilog-A model against the transistors, same corner | at most 1 | 4.47e-06 to 0.0001094 | 0.0009149 | ss_cold | % | model against the transistors (extracted dac_array, other blocks schematic) | met |
+| Whole channel, each phase's charge against the programmed charge, typical corner | at most 3 | 0.04206 to 0.05691 | 0.05691 | tt | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Whole channel, each phase's charge against the programmed charge, every corner | at most 6 | 0.04206 to 0.05691 | 0.06577 | ss_cold | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Peak electrode current while either supply comes up first, code 255, in reset, both compliance extremes | at most 4 | 0.04928 to 0.1327 | 0.1354 | ss_cold vcc=5.5 | uA | extracted dac_array, other blocks schematic | met |
+| Mismatches of the sequencer RTL against its reference model in Icarus | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
+| Unknown output bits after reset in Icarus | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 598.4 | 598.4 | tt | ns | routed sequencer | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.08532 | 0.08532 | tt | ns | routed sequencer | met |
+| Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 | 0 | tt |  | routed sequencer | met |
+| \|INL\| against the end-point line, both phases, typical | at most 1 | 0.0002458 to 0.01373 | 0.01373 | tt | LSB | extracted dac_array, other blocks schematic | stretch, met |
+| Node D above the highest array drain in standby, code 255 | at least 0.2 | 0.2704 | 0.2571 | ss_cold | V | extracted dac_array, other blocks schematic | met |
+| Highest vbn while either supply comes up first with iref on, both compliance extremes | at most 1.95 | 1.049 to 1.051 | 1.074 | ss_cold vcc=5.5 | V | extracted dac_array, other blocks schematic | met |
+| Sense-resistor current settled after a code step from 0 to 255 made with start, whole channel | at most 1 | 0.02654 to 0.04072 | 0.05238 | ss_cold | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| DNL of every step of a full code sweep against the DNL that the carry codes give for its carry | at most 0.1 | 3.463e-06 to 0.00113 | 0.00113 | tt | LSB | extracted dac_array, other blocks schematic | met |
+| Blocking-capacitor drift over the last period of eight pulses at 250 pulses/s, code 255, anodic phase 1.5 % short | at most 0.2 | 0.07907 | 0.107 | ss_cold | mV | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Charge left on a 1 uF blocking capacitor by one pulse, 10 us phases, 2 us gap, return switch open, nominal devices | at most 1 | 0.06149 to 0.3012 | 1.081 | ss_cold code=255 | pC | extracted dac_array, other blocks schematic | unmet |
+| Charge left by one pulse as in charge_left, code 255, at 70 C (from ss_cold this is the slow-hot crossing) | at most 1 | 0.1168 | 1.01 | ff_hot code=255 temp=70 | pC | extracted dac_array, other blocks schematic | unmet |
+| Cathodic full-scale current of the Verilog-A model fitted to the block benches at the corner, code 255, output at mid-rail | 380 to 420 | 399.8 | 399.8 | ss_cold | uA | model | met |
+| Anodic full-scale current of the Verilog-A model fitted to the block benches at the corner, code 255, output at mid-rail | 380 to 420 | 400 | 399.9 | ss_cold | uA | model | met |
+| Charge delivered after the last clock edge when the clock stops in a phase, cathodic and anodic, stuck low and high, and held at 0.35, 0.47, 0.5 and 0.65 of vdd in a cathodic phase, code 255, whole channel | at most 4 | 1.662 to 1.895 | 1.98 | ss_cold stop_case=0 | nC | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Time from the last clock edge to halt, the eight stops of clock_stop_charge | 2 to 10 | 4.143 to 4.727 | 4.143 | tt stop_case=6 | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt after a clock that starts 20 us after reset and a 101 us clock pause in standby between two pulses | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Pulses delivered in the clock_pause_halt run, one before and one after the pause | 2 to 2 | 2 | 2 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Watch alone: time from the last clock edge to halt with the clock stopped low | 2 to 10 | 4.724 | 4.724 | tt | us | extracted dac_array, other blocks schematic | met |
+| Watch alone: time from the last clock edge to halt with the clock stopped high | 2 to 10 | 4.646 | 4.644 | ff_hot | us | extracted dac_array, other blocks schematic | met |
+| halt on the watch alone with a 1 MHz clock of 45 % and of 55 % duty while armed | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| As clock_watch_no_trip, 55 % duty | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| halt on the watch alone with busy low and the clock stopped for 20 us | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| halt on the watch alone after rst_n has cleared a trip | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| halt on the watch alone while the supplies ramp with rst_n low | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| vdd current of the watch alone while armed with the clock running | at most 1 | 0.1722 | 0.4409 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| Clock receiver alone: clk_int from the nearest rail at the end of every step of a staircase from 0 to vdd and back, in percent of vdd | at most 10 | 2.182e-05 | 0.002136 | ff_hot | % | extracted dac_array, other blocks schematic | met |
+| vdd current of the clock receiver alone with its input held at 0 V, before and after the staircase | at most 1 | 0.001433 to 0.001436 | 0.1342 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| As receiver_current, input held at vdd | at most 1 | 0.001047 | 0.08816 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| clk_int edges missing, extra or of the wrong sense against the clean 1 MHz clock: 5, 50 and 100 ns pulses and notches early and late in their half periods, then 45 and 55 % duty with 5 and 50 ns edges | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| Clock receiver alone: delay from each rising clock edge that it takes to the rising edge of clk_int, shortest and longest | at most 0.02 | 7.532e-05 to 0.009874 | 0.01195 | ss_cold | us | extracted dac_array, other blocks schematic | met |
+| As receiver_delay, falling edges | at most 0.02 | 0.0008012 to 0.008444 | 0.01246 | ss_cold | us | extracted dac_array, other blocks schematic | met |
+| halt during the whole-channel pulse with the 1 MHz clock | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after the whole-channel pulse into the 2.5 kohm electrode | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after the whole-channel pulse into the 2.5 kohm electrode, width 5, gap 2, with vdd at 1.2 V from 0.5 us before the anodic phase to 1.5 us into it | at most 0 | 0 | 0 | tt dip=1 r_tissue=2500 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after the pulse and vdd dip of clip_dip_clear with the electrode's 2.5 kohm raised to 5 kohm | at least 1 | 1 | 1 | tt dip=1 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after a short whole-channel pulse (width 5) with the electrode's 2.5 kohm raised to 5 kohm | at least 1 | 1 | 1 | tt dip=0 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the pulses of clip_dip_clear and clip_dip_set | at most 0 | 0 | 0 | tt dip=1 r_tissue=2500 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the pulse of channel_clip_set | at most 0 | 0 | 0 | tt dip=0 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Cathodic against anodic charge of each pulse of a whole-channel run (code 255, width 5) whose phases carry 5 and 50 ns clock pulses and notches, early and late in their half periods | at most 0.1 | 0.01276 to 0.01946 | 0.04916 | ss_cold | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Each glitched phase of the clock_glitch_balance run against the same phase of its clean pulse | at most 0.1 | 4.74e-05 to 0.006031 | 0.007329 | ff_hot | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Each phase of a pulse on a clock with 50 ns edges against the same phase on 5 ns edges, in the clock_glitch_balance run | at most 0.1 | 0.0008603 to 0.005843 | 0.005843 | tt | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the clock_glitch_balance run | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Compliance flag's trip point beyond the specified swing edge (vcc/2 -+ 1.05 V), each phase, code 255, with mismatch | at least 0 | 0.04943 to 0.9984 (samples) | 0.03535 | ss_cold vcc=4.5 sample 4 | V | extracted dac_array, other blocks schematic | met |
+| Compliance flag's trip point ahead of the point where the phase current has fallen by 1 %, each phase, code 255, with mismatch | at least 0 | 0.2033 to 0.7214 (samples) | 0.1932 | ss_cold vcc=4.5 sample 4 | V | extracted dac_array, other blocks schematic | met |
+| Time for each compliance flag to settle after its phase starts, in and out of compliance; the sequencer samples 1 us after | at most 0.5 | 0 to 0.3726 | 0.3776 | ss_cold vcc=4.5 | us | extracted dac_array, other blocks schematic | met |
+| Current sourced out of the electrode pin held at 0 V in a cathodic phase, code 255 | at most 10 | 9.192e-05 | 0.003086 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| Mismatches of the routed sequencer netlist against the testbench's reference model in Icarus | at most 0 | 0 | 0 | tt |  | routed netlist in Icarus | met |
+| Unknown output bits of the routed sequencer netlist after reset in Icarus | at most 0 | 0 | 0 | tt |  | routed netlist in Icarus | met |
+<!-- end generated tables -->
+
+The dac_array configuration in the same run passed KLayout's and Magic's DRC with no error, netgen LVS and capacitance extraction, and its planted group-bus fault was caught by LVS. In signoff/maastim.toml the skipped gap was caught by the sequencer bench, the mirror cascode bias by output_flatness, the 10 % narrow mirror output device by full_scale and by the model's own anodic full-scale row, and the clock watch's ten-times capacitor by clock_watch_timeout_low.
+
+In the channel bench of that run at tt the supply currents at code 255 were 401.4 uA from vdd and 11.7 uA from vcc in standby and in the gap, 12.3 uA from vcc in the cathodic phase, and 808.8 uA from vcc in the anodic phase (mirror input and output).
 
 ![One pulse of the whole channel at tt](doc/pulse.png)
 
-The plot is drawn by scripts/plot_datasheet.py from the channel bench's data of the same run.
+The plot is drawn by scripts/plot_datasheet.py from the channel bench's data of the CI run of commit ba9d68f; `make pulse` draws the same plot of its own run.
 
 ## Model
 
@@ -136,7 +181,9 @@ The picture is rendered from the GDS by scripts/plot_layout.py (`make layout-plo
 
 ## Known limitations
 
-The charge that one pulse leaves on the blocking capacitor at full scale is just outside our own 1 pC aim at two corners: -1.09 pC at ss_cold and +1.015 pC at ff_hot (charge_left and charge_left_hot rows, listed in signoff/pending; 1 pC is 0.025 % of a full-scale 10 us phase). The ff_hot figure comes from the anodic mirror's gain against the electrode voltage. A stacked cascode removes that gain error but leaves a larger charge from recharging the cut output stack, and the attempts are in the design failure notes.
+The charge that one pulse leaves on the blocking capacitor at full scale is just outside our own 1 pC aim at two corners: -1.081 pC at ss_cold and +1.010 pC at ff_hot in the CI run of 7d520c1 (charge_left and charge_left_hot rows, listed in signoff/pending; 1 pC is 0.025 % of a full-scale 10 us phase). The ff_hot figure comes from the anodic mirror's gain against the electrode voltage. A stacked cascode removes that gain error but leaves a larger charge from recharging the cut output stack, and the attempts are in the design failure notes.
+
+CI takes more CPU time than our own budget of 120 minutes: 209 minutes in the run above. The clock receiver, which every whole-channel bench now simulates, switches several internal nodes at each clock edge, and a whole-channel run takes 2 to 6 times as long as before it (channel 619 to 693 s a run against 91 to 103 s). The DC benches were brought down from about 75 to 25 CPU minutes, KLU cut 10 to 40 % from each bench, and the stopped-clock runs were shortened, which was not enough. The attempts are in the design failure notes, and the item stands in signoff/pending.
 
 busy stays high through the rest after a pulse, so the clock watch is armed then too. A clock stopped during the rest asserts halt although no switch conducts, and rst_n must clear it. The clock may be stopped once busy is low.
 
@@ -159,34 +206,44 @@ On a fresh machine, with ngspice, Icarus Verilog, Magic, OpenVAF, Yosys, OpenROA
 | `make model` | compiles models/stim_channel.va with OpenVAF into build/model |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 2 minutes on two cores); `make flow-plot` redraws doc/sequencer_layout.png |
 | `make linearity` | runs the dnl bench for 100 mismatch samples at each corner and writes the model's record of every code, doc/linearity.md and doc/linearity.png (31 minutes with four jobs on a2d6089) |
-| `make datasheet RUN=... LABEL=...` | remakes the datasheet's tables and curves from one run of signoff/maastim.toml |
+| `make datasheet RUN=... LABEL=...` | remakes the datasheet's tables and curves, and the README's results table, from one run of signoff/maastim.toml |
 | `make crossings` | runs the channel's rows once at nine corner crossings, outside CI, and writes build/crossings.log; scripts/crossings_table.py turns one run into the Corner crossings record |
 
-CI (.ci/run) installs the system and Python packages and runs `make test`.
+CI (.ci/run) installs the system and Python packages, runs `make pulse` and then `make test`, and prints its own wall and CPU time at the end.
 
 ## Bench run times
 
-Seconds per run in the CI run of commit ba9d68f, from the first file of each run folder to its last (links left out), with eight runs sharing eight cores. signoff/maastim.toml took 1521 s of wall time, of which the five faults took 578 s, and signoff/dac_array.toml 9 s. The whole `.ci/run` took 1553 s (25 min 53 s).
+Seconds a run in the CI run of commit 7d520c1, from the first file of each run folder to its last (links left out), written by scripts/bench_times.py. Eight runs shared the eight cores, so a run's seconds are close to its CPU seconds. signoff/maastim.toml took 1744 s of wall time, of which the five faults took 189 s, and signoff/dac_array.toml 14 s. The whole `.ci/run` took 2446 s of wall time and 12561 s of CPU time, `make pulse` included.
 
-| Bench | Runs | Seconds a run |
-|---|---|---|
-| channel | 6 | 91 to 103 |
-| charge_balance | 30 | 9 to 11 |
-| charge_left | 15 | 16 to 19 |
-| clock_pause | 3 | 61 to 70 |
-| clock_stop | 12 | 16 to 35 |
-| clock_watch | 3 | 20 to 20 |
-| code_step | 3 | 41 to 43 |
-| compliance | 3 | 117 to 212 |
-| compliance_monitor | 66 | 14 to 22 |
-| dnl | 91 | 12 to 30 |
-| dnl_full | 1 | 516 to 516 |
-| flow | 1 | 91 to 91 |
-| full_scale | 3 | 3 to 3 |
-| model | 3 | 7 to 10 |
-| pin_short | 3 | 21 to 28 |
-| pulse_train | 3 | 49 to 53 |
-| sequencer | 1 | 0 to 0 |
-| settling | 6 | 19 to 25 |
-| standby | 1 | 11 to 11 |
-| startup | 6 | 12 to 13 |
+| Bench | Fault | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|---|
+| channel |  | 3 | 619 to 693 | 1954 |
+| charge_balance |  | 30 | 10 to 17 | 395 |
+| charge_left |  | 15 | 16 to 20 | 277 |
+| clip |  | 9 | 73 to 100 | 767 |
+| clock_glitch |  | 3 | 465 to 492 | 1437 |
+| clock_glitch_block |  | 3 | 122 to 133 | 384 |
+| clock_pause |  | 3 | 282 to 321 | 898 |
+| clock_receiver |  | 3 | 72 to 89 | 234 |
+| clock_stop |  | 24 | 31 to 75 | 1096 |
+| clock_watch |  | 3 | 25 to 34 | 88 |
+| code_step |  | 3 | 138 to 149 | 435 |
+| compliance |  | 3 | 49 to 57 | 155 |
+| compliance_monitor |  | 66 | 15 to 29 | 1356 |
+| dnl |  | 91 | 9 to 28 | 1221 |
+| dnl_full |  | 1 | 107 to 107 | 107 |
+| flow |  | 1 | 111 to 111 | 111 |
+| full_scale |  | 3 | 2 to 4 | 9 |
+| model |  | 3 | 8 to 11 | 29 |
+| pin_short |  | 3 | 8 to 25 | 58 |
+| pulse_train |  | 3 | 56 to 69 | 193 |
+| sequencer |  | 1 | 0 to 0 | 0 |
+| settling |  | 6 | 23 to 29 | 154 |
+| standby |  | 1 | 18 to 18 | 18 |
+| startup |  | 6 | 15 to 19 | 101 |
+| clock_watch | clock_watch_capacitor | 3 | 18 to 53 | 116 |
+| sequencer | gap_skipped | 1 | 0 to 0 | 0 |
+| compliance | mirror_cascode_bias | 3 | 86 to 97 | 280 |
+| full_scale | mirror_width_full_scale | 3 | 3 to 7 | 17 |
+| model | mirror_width_model | 3 | 13 to 24 | 57 |
+| all | | | | 11946 |

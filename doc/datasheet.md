@@ -59,14 +59,14 @@ The reference current enters the unit gate (vbn) through a low-voltage cascode d
 | vss | ground | | |
 | iref | analog in | 0.7 to 1.1 V | 12.549 uA into the pin (eight units) |
 | code[7:0] | in | vdd | amplitude, binary |
-| clk | in | vdd | 1 MHz |
+| clk | in | vdd | 1 MHz, 45 to 55 % duty, edges up to 50 ns, through the clock receiver |
 | rst_n | in | vdd | asynchronous reset to standby |
-| start | in | vdd | a rising edge sampled on clk in standby latches width and gap and starts one pulse; ignored while busy |
+| start | in | vdd | a rising edge sampled on a rising clock edge in standby latches width and gap and starts one pulse; ignored while busy |
 | width[7:0] | in | vdd | phase width in clock cycles, 0 is taken as 1 |
 | gap[7:0] | in | vdd | interphase gap in clock cycles, 0 is taken as 1 |
 | busy | out | vdd | high from the accepted start to the end of the rest after the pulse |
-| halt | out | vdd | the clock stopped for about 4.5 us while busy; both steering switches off and the return switch closed until rst_n |
-| clip | out | vdd | the last pulse left compliance in either phase; held from the end of that pulse to the next accepted start |
+| halt | out | vdd | the clock stopped for about 4.5 us while busy (4.1 to 4.9 us over the corners); both steering switches off and the return switch closed until rst_n |
+| clip | out | vdd | the last pulse left compliance in either phase; held from the end of that pulse to the next accepted start; with halt, the result of the pulse that halt ended, until rst_n |
 | elec | analog out | 0 to vcc | electrode |
 | ret | analog | vcc/2 | electrode return, tied to elec through about 10 kohm in standby |
 
@@ -86,7 +86,7 @@ clip      ‾‾‾‾|_______________________________________________|‾‾‾
 state      standby| lead-in   | cathodic  |  gap  |  anodic   |tail| rest .. |standby
 ```
 
-The compliance comparators are sampled at every clock edge inside their own phase, through one flop each. clip shows the result from the end of the tail cycle and is cleared by the next accepted start.
+The compliance comparators are sampled at every clock edge inside their own phase, through one flop each. clip shows the result from the end of the tail cycle and is cleared by the next accepted start. A pulse that halt ends shows what its samples found so far at once, with halt, and rst_n clears both.
 
 Between the sequencer and the switches, the nonoverlap block keeps the steering switches apart and the return switch off around every phase. Both steering switches wait on the same slow stage, so they conduct equally long, the anodic mirror's output cut closes before M_ano turns on and opens shortly after it turns off, and the return switch closes only after the channel has been quiet for a while. The level shifters take each drive to 0/vcc.
 
@@ -100,7 +100,11 @@ Between the sequencer and the switches, the nonoverlap block keeps the steering 
 
 **Code during a pulse.** The code pins switch the array directly and are not latched. Change the code only in standby, at the latest together with start: the three lead-in cycles give the bias time to settle (the code_step_settling row). A code changed during a phase changes the current in that phase at once, and the two phases then no longer carry equal charge.
 
-**Clock and halt.** The clock watch is armed while busy is high and rst_n is high. The host may stop the clock or start it late whenever busy is low, and must keep it running while busy is high, the rest included: a clock that stops for about 4.5 us while busy asserts halt, which resets the sequencer (both steering switches off, the return switch closed) and holds until rst_n is pulsed low. At full scale a stopped clock delivers under 2 nC after its last edge (clock_stop_charge row).
+**Clock input.** clk goes through the clock receiver, whose output clk_int is the only clock of the sequencer and of the clock watch. Its Schmitt input switches at about 0.61 and 0.36 of vdd (1.095 and 0.645 V at tt, with 0.45 V of hysteresis, in the clock_receiver bench of the CI run named under Electrical characteristics), so a pin held at any steady level gives a steady logic level, and it draws under 1 uA with the pin at either rail. clk_int takes each clk edge a few ns late (receiver_delay rows), but only when the level before that edge lasted the filter time, about 0.2 us at tt (a unit current into 250 fF, read near half of vdd). A high pulse or a low notch shorter than 100 ns therefore makes no clk_int edge. Such a glitch coming after the filter time can move the next clk_int edge earlier, to the glitch, which changes no count. A clock held at one level for about 2 us brings clk_int to that level, which also sets it at power-up.
+
+**What still moves a phase by one cycle.** A missing clock edge, a glitch longer than the filter time, or a glitch of width w that starts a time t after a clock edge with t shorter than the filter time T and leaves less than T of the half period after it (t + w + T over about 0.45 us), adds or drops one clock cycle. The phase is then one cycle long or short at the programmed current, which at full scale is 0.4 nC (0.4 mV on 1 uF), and the return switch clears it after the pulse. Neither halt nor clip reports it.
+
+**Clock and halt.** The clock watch is armed while busy is high and rst_n is high. The host may stop the clock or start it late whenever busy is low, and must keep it running while busy is high, the rest included: a clock that stops for about 4.5 us while busy (4.1 to 4.9 us over the corners, clock_stop_timeout row), low, high or held at any level between, asserts halt, which resets the sequencer (both steering switches off, the return switch closed) and holds until rst_n is pulsed low. halt sets about 0.1 us after the watch's timeout. At full scale a stopped clock delivers under 2 nC after its last edge (clock_stop_charge row).
 
 **Compliance flag.** clip reports that a pulse left the compliance range, for example a load above about 3 kohm at full scale. The comparators trip beyond the specified swing of vcc/2 +- 1.05 V and before the phase current has fallen by 1 %. A host should lower the amplitude or check the electrode when clip is set, because such a pulse is no longer charge balanced. A sag of vdd to 1.2 V for 2 us across the start of the anodic phase leaves clip clear for a pulse within compliance and set for one outside it (clip_dip_clear and clip_dip_set rows).
 
@@ -111,75 +115,91 @@ Between the sequencer and the switches, the nonoverlap block keeps the steering 
 Conditions: code 255 unless a row says otherwise, the bench iref source above, the electrode held at vcc/2 or loaded as above. Corners are tt (1.8 V, 27 C, vcc 5.0 V), ss_cold (ss, 1.62 V, 0 C, vcc 4.5 V, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, vcc 5.5 V, resistors and capacitors low), with vcc or the temperature moved where a row's `at` says so (shown in the Where column). Mismatch samples use signoff's fixed seeds.
 
 <!-- begin generated tables -->
-<!-- generated by scripts/datasheet_tables.py from the CI run of commit ba9d68f; do not edit -->
+<!-- generated by scripts/datasheet_tables.py from the CI run of commit 7d520c1; do not edit -->
 
-Figures from the CI run of commit ba9d68f (values.csv of `signoff run signoff/maastim.toml`). Worst is the figure nearest its limit over the corners, `at` points and mismatch samples that the row runs. Typical is the range at tt over both phases and `at` points, on nominal devices where the row has them. Rows of a command that simulates no corner (sequencer, flow) show tt.
+Figures from the CI run of commit 7d520c1 (values.csv of `signoff run signoff/maastim.toml`). Worst is the figure nearest its limit over the corners, `at` points and mismatch samples that the row runs. Typical is the range at tt over both phases and `at` points, on nominal devices where the row has them. Rows of a command that simulates no corner (sequencer, flow) show tt.
 
 | Characteristic | Limit | Typical | Worst | Where | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | \|DNL\| over all codes, both phases, 4.5 V compliance, every mismatch sample | at most 0.8 | 0.06526 to 0.2662 (samples) | 0.276 | ss_cold vcc=4.5 sample 16 | LSB | extracted dac_array, other blocks schematic | met |
 | Electrode current at code 255, both phases, output at mid-rail, extracted array | 380 to 420 | 399.8 to 400 | 399.8 | ss_cold | uA | extracted dac_array, other blocks schematic | met |
 | Current change over mid-rail +-1.05 V, code 255, both phases, 4.5 V compliance | at most 1 | 0.005882 to 0.04431 | 0.04793 | ff_hot vcc=4.5 | % | extracted dac_array, other blocks schematic | met |
-| Sense-resistor current within 1% of the full-scale step after each of the four phase edges, code 255, both compliance extremes | at most 1 | 0.02685 to 0.04157 | 0.05336 | ss_cold vcc=5.5 | us | extracted dac_array, other blocks schematic | met |
-| Cathodic against anodic charge, 120 uA, 100 us phases, 10 us gap, with mismatch | at most 3 | 0.1754 to 0.5458 (samples) | 0.5887 | ss_cold sample 2 | % | extracted dac_array, other blocks schematic | met |
+| Sense-resistor current within 1% of the full-scale step after each of the four phase edges, code 255, both compliance extremes | at most 1 | 0.02685 to 0.04139 | 0.05334 | ss_cold vcc=5.5 | us | extracted dac_array, other blocks schematic | met |
+| Cathodic against anodic charge, 120 uA, 100 us phases, 10 us gap, with mismatch | at most 3 | 0.1758 to 0.5469 (samples) | 0.5834 | ss_cold sample 2 | % | extracted dac_array, other blocks schematic | met |
 | Supply current at code 0 in standby, VDD plus VCC | at most 40 | 11.68 | 11.68 | tt | uA | extracted dac_array, other blocks schematic | met |
-| Full-scale current of the Verilog-A model against the transistors, same corner | at most 1 | 4.47e-06 to 0.0001094 | 0.000915 | ss_cold | % | model against the transistors (extracted dac_array, other blocks schematic) | met |
-| Whole channel, each phase's charge against the programmed charge, typical corner | at most 3 | 0.04218 to 0.05697 | 0.05697 | tt | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| Whole channel, each phase's charge against the programmed charge, every corner | at most 6 | 0.04218 to 0.05697 | 0.0659 | ss_cold | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| Peak electrode current while either supply comes up first, code 255, in reset, both compliance extremes | at most 4 | 0.04928 to 0.3658 | 0.3658 | tt vcc=4.5 | uA | extracted dac_array, other blocks schematic | met |
+| Full-scale current of the Verilog-A model against the transistors, same corner | at most 1 | 4.47e-06 to 0.0001094 | 0.0009149 | ss_cold | % | model against the transistors (extracted dac_array, other blocks schematic) | met |
+| Whole channel, each phase's charge against the programmed charge, typical corner | at most 3 | 0.04206 to 0.05691 | 0.05691 | tt | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Whole channel, each phase's charge against the programmed charge, every corner | at most 6 | 0.04206 to 0.05691 | 0.06577 | ss_cold | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Peak electrode current while either supply comes up first, code 255, in reset, both compliance extremes | at most 4 | 0.04928 to 0.1327 | 0.1354 | ss_cold vcc=5.5 | uA | extracted dac_array, other blocks schematic | met |
 | Mismatches of the sequencer RTL against its reference model in Icarus | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
-| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 795.8 | 795.8 | tt | ns | routed sequencer | met |
-| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.1329 | 0.1329 | tt | ns | routed sequencer | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 598.4 | 598.4 | tt | ns | routed sequencer | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.08532 | 0.08532 | tt | ns | routed sequencer | met |
 | Routing, DRC and antenna violations of the routed sequencer | at most 0 | 0 | 0 | tt |  | routed sequencer | met |
-| \|INL\| against the end-point line, both phases, typical | at most 1 | 0.0002458 to 0.01372 | 0.01372 | tt | LSB | extracted dac_array, other blocks schematic | stretch, met |
+| \|INL\| against the end-point line, both phases, typical | at most 1 | 0.0002458 to 0.01373 | 0.01373 | tt | LSB | extracted dac_array, other blocks schematic | stretch, met |
 | Node D above the highest array drain in standby, code 255 | at least 0.2 | 0.2704 | 0.2571 | ss_cold | V | extracted dac_array, other blocks schematic | met |
-| Highest vbn while either supply comes up first with iref on, both compliance extremes | at most 1.95 | 1.05 to 1.051 | 1.074 | ss_cold vcc=5.5 | V | extracted dac_array, other blocks schematic | met |
-| Sense-resistor current settled after a code step from 0 to 255 made with start, whole channel | at most 1 | 0.02655 to 0.04068 | 0.05222 | ss_cold | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| DNL of every step of a full code sweep against the DNL that the carry codes give for its carry | at most 0.1 | 3.458e-06 to 0.001136 | 0.001136 | tt | LSB | extracted dac_array, other blocks schematic | met |
-| Blocking-capacitor drift over the last period of eight pulses at 250 pulses/s, code 255, anodic phase 1.5 % short | at most 0.2 | 0.07887 | 0.1072 | ss_cold | mV | extracted dac_array, other blocks schematic | met |
-| Charge left on a 1 uF blocking capacitor by one pulse, 10 us phases, 2 us gap, return switch open, nominal devices | at most 1 | 0.05994 to 0.3011 | 1.089 | ss_cold code=255 | pC | extracted dac_array, other blocks schematic | unmet |
-| Charge left by one pulse as in charge_left, code 255, at 70 C (from ss_cold this is the slow-hot crossing) | at most 1 | 0.122 | 1.016 | ff_hot code=255 temp=70 | pC | extracted dac_array, other blocks schematic | unmet |
+| Highest vbn while either supply comes up first with iref on, both compliance extremes | at most 1.95 | 1.049 to 1.051 | 1.074 | ss_cold vcc=5.5 | V | extracted dac_array, other blocks schematic | met |
+| Sense-resistor current settled after a code step from 0 to 255 made with start, whole channel | at most 1 | 0.02654 to 0.04072 | 0.05238 | ss_cold | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| DNL of every step of a full code sweep against the DNL that the carry codes give for its carry | at most 0.1 | 3.463e-06 to 0.00113 | 0.00113 | tt | LSB | extracted dac_array, other blocks schematic | met |
+| Blocking-capacitor drift over the last period of eight pulses at 250 pulses/s, code 255, anodic phase 1.5 % short | at most 0.2 | 0.07907 | 0.107 | ss_cold | mV | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Charge left on a 1 uF blocking capacitor by one pulse, 10 us phases, 2 us gap, return switch open, nominal devices | at most 1 | 0.06149 to 0.3012 | 1.081 | ss_cold code=255 | pC | extracted dac_array, other blocks schematic | unmet |
+| Charge left by one pulse as in charge_left, code 255, at 70 C (from ss_cold this is the slow-hot crossing) | at most 1 | 0.1168 | 1.01 | ff_hot code=255 temp=70 | pC | extracted dac_array, other blocks schematic | unmet |
 | Cathodic full-scale current of the Verilog-A model fitted to the block benches at the corner, code 255, output at mid-rail | 380 to 420 | 399.8 | 399.8 | ss_cold | uA | model | met |
 | Anodic full-scale current of the Verilog-A model fitted to the block benches at the corner, code 255, output at mid-rail | 380 to 420 | 400 | 399.9 | ss_cold | uA | model | met |
-| Charge delivered after the last clock edge when the clock stops in a phase, cathodic and anodic, stuck low and high, code 255, whole channel | at most 4 | 1.776 to 1.83 | 1.88 | ss_cold stop_case=0 | nC | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| Time from the last clock edge to halt, the four stops of clock_stop_charge | 2 to 10 | 4.431 to 4.559 | 4.431 | tt stop_case=3 | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Charge delivered after the last clock edge when the clock stops in a phase, cathodic and anodic, stuck low and high, and held at 0.35, 0.47, 0.5 and 0.65 of vdd in a cathodic phase, code 255, whole channel | at most 4 | 1.662 to 1.895 | 1.98 | ss_cold stop_case=0 | nC | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Time from the last clock edge to halt, the eight stops of clock_stop_charge | 2 to 10 | 4.143 to 4.727 | 4.143 | tt stop_case=6 | us | extracted dac_array, other blocks schematic, sequencer RTL | met |
 | halt after a clock that starts 20 us after reset and a 101 us clock pause in standby between two pulses | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
 | Pulses delivered in the clock_pause_halt run, one before and one after the pause | 2 to 2 | 2 | 2 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Watch alone: time from the last clock edge to halt with the clock stopped low | 2 to 10 | 4.724 | 4.724 | tt | us | extracted dac_array, other blocks schematic | met |
+| Watch alone: time from the last clock edge to halt with the clock stopped high | 2 to 10 | 4.646 | 4.644 | ff_hot | us | extracted dac_array, other blocks schematic | met |
 | halt on the watch alone with a 1 MHz clock of 45 % and of 55 % duty while armed | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
 | As clock_watch_no_trip, 55 % duty | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
 | halt on the watch alone with busy low and the clock stopped for 20 us | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
 | halt on the watch alone after rst_n has cleared a trip | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
 | halt on the watch alone while the supplies ramp with rst_n low | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
-| vdd current of the watch alone while armed with the clock running | at most 1 | 0.1725 | 0.4478 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| vdd current of the watch alone while armed with the clock running | at most 1 | 0.1722 | 0.4409 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| Clock receiver alone: clk_int from the nearest rail at the end of every step of a staircase from 0 to vdd and back, in percent of vdd | at most 10 | 2.182e-05 | 0.002136 | ff_hot | % | extracted dac_array, other blocks schematic | met |
+| vdd current of the clock receiver alone with its input held at 0 V, before and after the staircase | at most 1 | 0.001433 to 0.001436 | 0.1342 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| As receiver_current, input held at vdd | at most 1 | 0.001047 | 0.08816 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
+| clk_int edges missing, extra or of the wrong sense against the clean 1 MHz clock: 5, 50 and 100 ns pulses and notches early and late in their half periods, then 45 and 55 % duty with 5 and 50 ns edges | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic | met |
+| Clock receiver alone: delay from each rising clock edge that it takes to the rising edge of clk_int, shortest and longest | at most 0.02 | 7.532e-05 to 0.009874 | 0.01195 | ss_cold | us | extracted dac_array, other blocks schematic | met |
+| As receiver_delay, falling edges | at most 0.02 | 0.0008012 to 0.008444 | 0.01246 | ss_cold | us | extracted dac_array, other blocks schematic | met |
 | halt during the whole-channel pulse with the 1 MHz clock | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
 | clip after the whole-channel pulse into the 2.5 kohm electrode | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| clip after the whole-channel pulse with the electrode's 2.5 kohm raised to 5 kohm | at least 1 | 1 | 1 | tt r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
-| Compliance flag's trip point beyond the specified swing edge (vcc/2 -+ 1.05 V), each phase, code 255, with mismatch | at least 0 | 0.06113 to 0.9984 (samples) | 0.04737 | ss_cold vcc=4.5 sample 3 | V | extracted dac_array, other blocks schematic | met |
-| Compliance flag's trip point ahead of the point where the phase current has fallen by 1 %, each phase, code 255, with mismatch | at least 0 | 0.2073 to 0.7127 (samples) | 0.198 | ss_cold vcc=4.5 sample 8 | V | extracted dac_array, other blocks schematic | met |
-| Time for each compliance flag to settle after its phase starts, in and out of compliance; the sequencer samples 1 us after | at most 0.5 | 0 to 0.3862 | 0.3862 | tt vcc=4.5 | us | extracted dac_array, other blocks schematic | met |
+| clip after the whole-channel pulse into the 2.5 kohm electrode, width 5, gap 2, with vdd at 1.2 V from 0.5 us before the anodic phase to 1.5 us into it | at most 0 | 0 | 0 | tt dip=1 r_tissue=2500 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after the pulse and vdd dip of clip_dip_clear with the electrode's 2.5 kohm raised to 5 kohm | at least 1 | 1 | 1 | tt dip=1 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| clip after a short whole-channel pulse (width 5) with the electrode's 2.5 kohm raised to 5 kohm | at least 1 | 1 | 1 | tt dip=0 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the pulses of clip_dip_clear and clip_dip_set | at most 0 | 0 | 0 | tt dip=1 r_tissue=2500 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the pulse of channel_clip_set | at most 0 | 0 | 0 | tt dip=0 r_tissue=5000 |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Cathodic against anodic charge of each pulse of a whole-channel run (code 255, width 5) whose phases carry 5 and 50 ns clock pulses and notches, early and late in their half periods | at most 0.1 | 0.01276 to 0.01946 | 0.04916 | ss_cold | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Each glitched phase of the clock_glitch_balance run against the same phase of its clean pulse | at most 0.1 | 4.74e-05 to 0.006031 | 0.007329 | ff_hot | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Each phase of a pulse on a clock with 50 ns edges against the same phase on 5 ns edges, in the clock_glitch_balance run | at most 0.1 | 0.0008603 to 0.005843 | 0.005843 | tt | % | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| halt during the clock_glitch_balance run | at most 0 | 0 | 0 | tt |  | extracted dac_array, other blocks schematic, sequencer RTL | met |
+| Compliance flag's trip point beyond the specified swing edge (vcc/2 -+ 1.05 V), each phase, code 255, with mismatch | at least 0 | 0.04943 to 0.9984 (samples) | 0.03535 | ss_cold vcc=4.5 sample 4 | V | extracted dac_array, other blocks schematic | met |
+| Compliance flag's trip point ahead of the point where the phase current has fallen by 1 %, each phase, code 255, with mismatch | at least 0 | 0.2033 to 0.7214 (samples) | 0.1932 | ss_cold vcc=4.5 sample 4 | V | extracted dac_array, other blocks schematic | met |
+| Time for each compliance flag to settle after its phase starts, in and out of compliance; the sequencer samples 1 us after | at most 0.5 | 0 to 0.3726 | 0.3776 | ss_cold vcc=4.5 | us | extracted dac_array, other blocks schematic | met |
 | Current sourced out of the electrode pin held at 0 V in a cathodic phase, code 255 | at most 10 | 9.192e-05 | 0.003086 | ff_hot | uA | extracted dac_array, other blocks schematic | met |
 | Mismatches of the routed sequencer netlist against the testbench's reference model in Icarus | at most 0 | 0 | 0 | tt |  | routed netlist in Icarus | met |
 | Unknown output bits of the routed sequencer netlist after reset in Icarus | at most 0 | 0 | 0 | tt |  | routed netlist in Icarus | met |
 
 ### Supply currents
 
-Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) in the CI run of commit ba9d68f, read from its figures at each corner.
+Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) in the CI run of commit 7d520c1, read from its figures at each corner.
 
 | Corner | Phase | From vdd (uA) | From vcc (uA) |
 |---|---|---|---|
-| tt | standby | 399.9 | 11.69 |
-| tt | cathodic | 1.31 | 12.27 |
-| tt | gap | 399.9 | 11.68 |
-| tt | anodic | 0.9386 | 808.8 |
-| ss_cold | standby | 399.9 | 11.64 |
-| ss_cold | cathodic | 1.198 | 12.24 |
-| ss_cold | gap | 399.9 | 11.63 |
-| ss_cold | anodic | 0.8506 | 808.4 |
-| ff_hot | standby | 400.4 | 11.79 |
-| ff_hot | cathodic | 1.959 | 12.38 |
-| ff_hot | gap | 400.5 | 11.77 |
-| ff_hot | anodic | 1.537 | 809.1 |
+| tt | standby | 401.4 | 11.69 |
+| tt | cathodic | 2.778 | 12.27 |
+| tt | gap | 401.4 | 11.68 |
+| tt | anodic | 2.406 | 808.8 |
+| ss_cold | standby | 401.3 | 11.64 |
+| ss_cold | cathodic | 2.662 | 12.24 |
+| ss_cold | gap | 401.4 | 11.63 |
+| ss_cold | anodic | 2.314 | 808.6 |
+| ff_hot | standby | 402 | 11.79 |
+| ff_hot | cathodic | 3.462 | 12.38 |
+| ff_hot | gap | 402 | 11.77 |
+| ff_hot | anodic | 3.031 | 809.1 |
 <!-- end generated tables -->
 
 ## Corner crossings

@@ -105,3 +105,44 @@ The compliance monitor was designed on the channel before M_dum's gate switch, w
 ## Anodic compliance flag high at mid-rail at the fs, 0 C crossing
 
 The first `make crossings` with the fault blocks (commit 0563874) gave channel_clip_clear 1 at fs_cold, and the compliance_monitor bench stopped there with "flag_ano is high at mid-rail". The anodic comparator's first stage was right (its output low with the electrode at mid-rail), but its second stage carries a fifth of the vcp diode's current (XA5S, pfet 0.42/20) into a diode in the vdd domain, and XA8 mirrored it twice against a quarter-unit pull-up. With slow PMOS and fast NMOS the long-L copies gave XA5S under half of the pull-up. XA8 is now six times XA7. On the mended cell, `signoff sim crossings/maastim_crossings.toml compliance_monitor --corner fs_cold,sf_cold,fs_hot,ss_hot,ff_cold,sf_hot --at vcc=4.5,5.5` gave every margin positive, the least being a swing margin of 0.020 V at fs_hot and vcc 4.5 V (nominal devices), and the channel bench at fs_cold gave clip_set 0 and halt_high 0. The record in Corner crossings is the run before this change, so its two compliance rows show no figure and fs_cold shows the false clip. The compliance rows at ss_hot, ff_hot_low_supply, ff_hot_rc_high and ss_cold_rc_low were not rerun on the mended cell.
+
+## make pulse failed on a fresh clone
+
+`make pulse` ran `signoff sim signoff/maastim.toml channel --corner tt --at r_tissue=2500`. The channel_clip_set row (5 kohm) sat on the same bench, so signoff judged it at 2.5 kohm, reported it missed and exited 1, and make stopped with exit 2 before the plot. The 5 kohm case moved to the short clip bench (width 5, gap 2), where channel_clip_set now reads its figure, and `make pulse` runs the channel bench with no `--at`. .ci/run now runs `make pulse` before `make test`.
+
+## Anodic compliance flag set by a vdd dip
+
+With vdd at 1.2 V for 2 us across the anodic start (clip bench, 2.5 kohm), clip was set at tt and ss_cold although the phase delivered its current within compliance. XA6, the second stage's enable, was gated at vdd level with its source on XA7's diode at about 0.5 V, so it turned off at a 1.2 V gate. XA5S's current fell from 0.24 to 0.03 uA, XAB4 pulled ao2 high, and over_ano stayed high until vdd returned (13.56 to 15.07 us at tt), where the sequencer sampled it. The anodic enables now come from their own vcc-level latch, sized to flip at a 1.2 V enable, and the tail takes a cascode at vcn with the enable above it, so the 1.8 V tail device never sees more than about 0.8 V.
+
+## DC benches paid a full operating point at every point
+
+signoff runs ngspice with `ngbehavior=hsa`, and in that mode a DC sweep restarts Newton from scratch at each point, as an op does (a two-diode deck took 7.4 iterations a point against 2.3 without it, and `itl2` is not used on that path). From scratch Newton does not find the channel's weakly biased nets: the vcp diode at 1.6 uA, vdum, the anodic mirror input and, at ss_cold, the anodic comparator's tail. Every point fell back to gmin stepping, so compliance took 299 s at tt and dnl_full 693 s. Each phase of the DC benches now solves one seed point, copies the bias nets into nodesets with `alterparam` and resets (benches/dc_start.inc). compliance then took 72 s, dnl 12 s a run and dnl_full 100 s at tt, with every figure equal within the default reltol at tt, ss_cold and ff_hot. A few points a run still fall back.
+
+## Clock receiver: falling threshold too low
+
+With minimum-length feedback devices the Schmitt input's falling threshold was 0.345 V at tt (19 % of vdd) and its hysteresis 0.84 V. The feedback devices were weakened (n 0.42/0.6, p 0.42/1) and the PMOS inputs widened to 1.26 um, which gave 1.095 and 0.645 V.
+
+## Clock receiver timed by its own filter
+
+The first receiver passed each input level to clk_int once it had lasted its filter time (about 0.2 us), so every clk_int edge came from a timer ramp crossing a reader's threshold. In the whole channel two things went wrong, both at tt. First, the phase lengths varied by up to 23 ns from one phase to the next in the clock_glitch bench (5 us phases, so up to 0.45 %), and by less with a smaller time step (about 12 ns at 20 ns steps). The simulator places a ramp crossing only to within its step, and the ramps are straight, so nothing shortens the step there. Second, halt was set with the clock running, in clock_stop, clock_pause and channel: the watch's halt latch flipped within one step of a few ns as clk_int switched, with late still low. With a 0.5 or 1 ns step neither happened, and neither is a property of the circuit, but the rows could not be trusted.
+
+The receiver now takes every clk_int edge from an input edge and uses its timers only to decide whether the level before that edge lasted long enough, so the clock's period passes through unchanged and its edges fall on the bench's breakpoints. Two long timers (about 2 us) bring clk_int to a steady input, which fixes its state at power-up. The watch's latch is now set through long devices with about 100 fF on halt_b, so it needs about 0.1 us to set and cannot flip within one step. The clock_glitch bench then gave phases within 0.006 % of the clean pulse at tt, ss_cold and ff_hot.
+
+## Clock receiver: clk_int edge doubled at ff_hot with slow input edges
+
+With 50 ns input edges at ff_hot the edge-timed receiver gave a falling clk_int edge, a rising one and a falling one within 2 ns (clock_glitch_block, 14 wrong edges). Each edge request lasts only until the old level's timer is precharged and its reader follows, and that was too short for the latch to settle. About 50 fF on each short reader's output lengthens the request to several ns. A buffer between the latch and the 2x output inverter in place of the capacitors still gave 2 wrong edges at ss_cold, so the capacitors were kept.
+
+## Slow clock edges placed by the time step
+
+The clock_glitch bench's pulse on a clock with 50 ns edges came out 0.32 % short in its cathodic phase at tt, because the receiver switches partway along a straight 50 ns ramp, between two breakpoints of the source. The slow edges are now the sum of ten 5 ns steps, which is the same ramp with a breakpoint every 5 ns, and the pulse then matched the 5 ns pulse within 0.006 %.
+
+## CI over its CPU budget with the clock receiver
+
+The CI run of 7d520c1 took 209 CPU minutes (2446 s of wall time on eight cores) against our own budget of 120. The DC benches had been brought from about 75 to 25 CPU minutes (see the note on DC benches above), but the clock receiver made every whole-channel transient slower. A stopped-clock run at tt took 74 CPU s and 4775 time points against 34 s and 2193 points with a plain two-inverter buffer in the receiver's place, and the channel bench took 619 to 693 s a run against 91 to 103 s before (its 245 us hold 490 clock edges). Each edge switches the Schmitt input, the level inverters, one timer's precharge and its reader, an edge request and the latch, and the simulator follows each of them with steps of tens of ps. Tried, on copies of that stopped-clock run at tt:
+
+1. KLU in place of the default solver: 64 against 74 CPU s, and 10 to 40 % on seven other benches with the same figures. Kept.
+2. Stopped-clock cases at width 5 in place of 20, so each run is shorter, and one clip point fewer. Kept.
+3. No capacitors on the short readers: 4260 points. A buffer between the latch and the output inverter: 4299 points, but with 2 wrong edges at ss_cold in clock_glitch_block. Not kept.
+4. Short timers on a tenth of the unit current with 18 fF: 4416 points and 67.5 s. Trapezoidal against gear integration in the channel bench (60 us): gear took 168 s against 123 s. Long readers of L 0.5, a slower precharge, a plain inverter in place of the Schmitt input and ideal capacitors in place of the MIM timers each moved the points by 0 to 9 %. Not kept.
+
+The budget stays unmet and listed in signoff/pending. A receiver with fewer nodes that switch at each edge, or fewer clock edges in the long whole-channel benches, is the next thing to try.
