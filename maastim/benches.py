@@ -192,7 +192,6 @@ def channel(folder: Path, code: int, width_us: float) -> Figures:
     return figures
 
 
-
 # Pulse 0 of the clock_glitch bench is clean, pulses 1 and 2 carry glitches in each phase
 # and pulse 3 runs on a clock with slow edges.
 GLITCH_PULSES = 4
@@ -216,7 +215,7 @@ def clock_glitch(folder: Path) -> Figures:
     clean = charges[0]
     figures = [("pulses", float(len(parts)))]
     figures += [
-        ("phase_diff_pct", 100 * abs(cathodic - anodic) / cathodic) for cathodic, anodic in charges
+        ("phase_diff_pct", measure.imbalance_pct(cathodic, anodic)) for cathodic, anodic in charges
     ]
     for pulse in GLITCHED:
         figures += [
@@ -230,6 +229,7 @@ def clock_glitch(folder: Path) -> Figures:
     for pulse, (cathodic, anodic) in enumerate(charges):
         figures += [(f"q_cat_{pulse}_nc", cathodic * NC), (f"q_ano_{pulse}_nc", anodic * NC)]
     return figures
+
 
 def startup(folder: Path) -> Figures:
     figures = []

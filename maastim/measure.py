@@ -128,7 +128,6 @@ def phase_edges(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> Edges:
     return Edges(*instants)
 
 
-
 def split_pulses(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> list[slice]:
     """Index ranges of a record of several pulses, one pulse each, cut halfway between one
     pulse's anodic fall and the next cathodic rise."""
@@ -150,6 +149,7 @@ def split_pulses(time: np.ndarray, cat: np.ndarray, ano: np.ndarray) -> list[sli
     cuts = [(fall + rise) / 2 for fall, rise in zip(falls, rises[1:])]
     bounds = [0] + [int(np.searchsorted(time, cut)) for cut in cuts] + [time.size]
     return [slice(start, stop) for start, stop in zip(bounds, bounds[1:])]
+
 
 # DAC linearity
 
