@@ -47,18 +47,19 @@ cells: cells/dac_array.spice
 cells/dac_array.spice: scripts/gen_dac_array.py
 	$(SYSTEM_PYTHON) scripts/gen_dac_array.py $@
 
-# drawn array, GDS and placement table
+# drawn blocks, one Magic script each, GDS (and the array's placement table) under build/layout
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD = $(BUILD)/layout
+LAYOUT_CELLS = $(basename $(notdir $(wildcard layout/*.tcl)))
 
-layout: $(LAYOUT_BUILD)/dac_array.gds
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
-$(LAYOUT_BUILD)/dac_array.gds: layout/dac_array.tcl | $(LAYOUT_BUILD)
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl | $(LAYOUT_BUILD)
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(LAYOUT_BUILD).log 2>&1 \
-	  || { tail -20 $(LAYOUT_BUILD).log; exit 1; }
-	@test -s $@ || { tail -20 $(LAYOUT_BUILD).log; echo "magic wrote no $@"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 \
+	  || { tail -20 $(LAYOUT_BUILD)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/$*.log; echo "magic wrote no $@"; exit 1; }
 
 $(LAYOUT_BUILD):
 	mkdir -p $@
