@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, flow, receiver, segments
+from . import benches, flow, pair, receiver, segments
 from .data import MeasurementError, check_finite, print_figures
 
 BENCHES = {
@@ -27,6 +27,8 @@ BENCHES = {
     "flow": flow.figures,
     "mirror_segments": segments.figures,
     "segment_select": segments.select_figures,
+    "crosstalk": pair.crosstalk_figures,
+    "multipolar": pair.multipolar_figures,
 }
 
 

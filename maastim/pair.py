@@ -1,0 +1,115 @@
+"""Figures of the two-channel benches: crosstalk on a shared bias and multipolar steering."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .data import MeasurementError, read_table
+
+Figures = list[tuple[str, float]]
+
+UA = 1e6
+US = 1e-6
+
+# A's error is judged from this long after each of B's edges
+QUIET = 1e-6
+
+
+def edge_times(time: np.ndarray, *signals: np.ndarray, level: float) -> list[float]:
+    """Every crossing of level by any of the signals, in time order."""
+    times = []
+    for signal in signals:
+        times += [when for when, _ in measure.crossings(time, signal, level)]
+    return sorted(times)
+
+
+def crosstalk(time: np.ndarray, victim: np.ndarray, edges: list[float],
+              reference_window: tuple[float, float]) -> tuple[float, float, float]:
+    """Victim's reference level, its largest error in % from QUIET after each edge to the
+    next, and its peak error in % from the first edge on."""
+    measure.check_scale(time)
+    if not edges:
+        raise MeasurementError("the other channel has no edges")
+    start, stop = reference_window
+    if not (time[0] <= start < stop <= edges[0]):
+        raise MeasurementError(
+            f"reference window {start / US:.3g} to {stop / US:.3g} us must end before the first "
+            f"edge at {edges[0] / US:.3g} us"
+        )
+    reference = measure.mean_over(time, victim, start, stop)
+    if reference == 0:
+        raise MeasurementError("the victim channel carries no current")
+    error = np.abs(victim / reference - 1) * 100
+
+    worst = 0.0
+    bounds = edges + [time[-1]]
+    judged = 0
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        window = (time >= begin + QUIET) & (time < end)
+        if window.any():
+            worst = max(worst, float(error[window].max()))
+            judged += 1
+    if judged == 0:
+        raise MeasurementError("no window lasts longer than 1 us after an edge")
+    peak = float(error[time >= edges[0]].max())
+    return reference, worst, peak
+
+
+def crosstalk_figures(folder: Path) -> Figures:
+    table = read_table(folder / "crosstalk.dat",
+                       ["time", "ia", "ib", "b_cat", "b_ano", "b_ret", "b_code"])
+    time = table["time"]
+    high = float(max(table["b_cat"].max(), table["b_code"].max()))
+    edges = edge_times(time, table["b_cat"], table["b_ano"], table["b_ret"], table["b_code"],
+                       level=high / 2)
+    first = edges[0]
+    reference, worst, peak = crosstalk(time, table["ia"], edges, (first - 10 * US, first - 0.5 * US))
+    cathodic = measure.crossings(time, table["b_cat"], high / 2)
+    if len(cathodic) != 2:
+        raise MeasurementError(f"B's cathodic enable crosses {len(cathodic)} times, not twice")
+    b_full = measure.final_level(time, table["ib"], cathodic[0][0], cathodic[1][0])
+    return [
+        ("crosstalk_pct", worst),
+        ("crosstalk_peak_pct", peak),
+        ("a_ua", abs(reference) * UA),
+        ("b_ua", abs(b_full) * UA),
+        ("b_edges", float(len(edges))),
+    ]
+
+
+def multipolar_figures(folder: Path, code_a: int = 255, code_b: int = 128) -> Figures:
+    """Both channels in the same phases into two electrodes that return to one point: each
+    channel's share of the return current against its code's share, and the balance of the
+    charge through the return point."""
+    table = read_table(folder / "multipolar.dat", ["time", "ia", "ib", "ireturn", "cat", "ano"])
+    time = table["time"]
+    edges = measure.phase_edges(time, table["cat"], table["ano"])
+    phases = {
+        "cat": (edges.cat_rise, edges.cat_fall),
+        "ano": (edges.ano_rise, edges.ano_fall),
+    }
+    wanted = code_a / (code_a + code_b)
+    figures: Figures = []
+    share_errors = []
+    for phase, (start, stop) in phases.items():
+        a = measure.final_level(time, table["ia"], start, stop)
+        b = measure.final_level(time, table["ib"], start, stop)
+        total = measure.final_level(time, table["ireturn"], start, stop)
+        if a == 0 or b == 0 or (a > 0) != (b > 0):
+            raise MeasurementError(
+                f"{phase}: both channels must carry current the same way, got {a * UA:.6g} uA "
+                f"and {b * UA:.6g} uA"
+            )
+        share_errors.append(abs(a / (a + b) / wanted - 1) * 100)
+        figures += [
+            (f"{phase}_a_ua", abs(a) * UA),
+            (f"{phase}_b_ua", abs(b) * UA),
+            (f"{phase}_return_ua", abs(total) * UA),
+        ]
+    cathodic, anodic = measure.phase_charges(time, table["ireturn"], edges)
+    figures += [
+        ("share_error_pct", max(share_errors)),
+        ("return_imbalance_pct", measure.imbalance_pct(cathodic, anodic)),
+    ]
+    return figures
