@@ -64,11 +64,13 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl | $(LAYOUT_BUILD)
 $(LAYOUT_BUILD):
 	mkdir -p $@
 
-# picture of the array for the docs (committed), needs the klayout Python module
+# pictures of the drawn blocks and their area table for the docs (committed), needs the klayout Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(LAYOUT_BUILD)/dac_array.gds $(LAYOUT_BUILD)/dac_array_placement.txt doc/dac_array_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_blocks.py doc/datasheet.md --area-only $(LAYOUT_BUILD)/dac_array.gds \
+	  --plot $(filter-out $(LAYOUT_BUILD)/dac_array.gds,$(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds))
 
 # sequencer through the stock OpenROAD flow, two cores
 FLOW_BUILD = $(BUILD)/flow
