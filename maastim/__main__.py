@@ -29,6 +29,7 @@ BENCHES = {
     "segment_select": segments.select_figures,
     "crosstalk": pair.crosstalk_figures,
     "multipolar": pair.multipolar_figures,
+    "pair_faults": pair.pair_faults_figures,
 }
 
 

@@ -113,3 +113,47 @@ def multipolar_figures(folder: Path, code_a: int = 255, code_b: int = 128) -> Fi
         ("return_imbalance_pct", measure.imbalance_pct(cathodic, anodic)),
     ]
     return figures
+
+
+def _window(time: np.ndarray, start: float, stop: float) -> np.ndarray:
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasurementError(f"no samples from {start / US:.6g} to {stop / US:.6g} us")
+    return window
+
+
+def pair_faults_figures(folder: Path) -> Figures:
+    """Both channels cathodic while the reference current is lost and restored, then while
+    vdd dips: each channel's current 10 us into the loss, during the dip, and 10 us after each."""
+    table = read_table(folder / "pair_faults.dat", ["time", "ia", "ib", "cat", "supply", "reference"])
+    time, supply, reference = table["time"], table["supply"], table["reference"]
+    lost = measure.crossings(time, reference, 0.9 * reference[0])
+    if len(lost) != 2 or lost[0][1] or not lost[1][1]:
+        raise MeasurementError(f"the reference pin must fall and recover once, found {len(lost)} crossings")
+    dip = measure.crossings(time, supply, 0.75 * supply[0])
+    if len(dip) != 2 or dip[0][1] or not dip[1][1]:
+        raise MeasurementError(f"vdd must dip and recover once, found {len(dip)} crossings")
+    (lost_at, _), (back_at, _) = lost
+    (dip_at, _), (dip_end, _) = dip
+
+    levels = {}
+    worst = {"lost_pct": 0.0, "restored_pct": 0.0, "dip_ua": 0.0, "after_dip_pct": 0.0,
+             "dip_overshoot_pct": 0.0}
+    for name in ("ia", "ib"):
+        current = table[name]
+        level = measure.mean_over(time, current, lost_at - 5 * US, lost_at - 0.5 * US)
+        if level == 0:
+            raise MeasurementError(f"{name} carries no current before the reference is lost")
+        levels[name] = level
+        ratio = current / level
+        error = np.abs(ratio - 1) * 100
+        found = {
+            "lost_pct": np.abs(ratio)[_window(time, lost_at + 10 * US, back_at)].max() * 100,
+            "restored_pct": error[_window(time, back_at + 10 * US, dip_at)].max(),
+            "dip_ua": np.abs(current)[_window(time, dip_at + 0.5 * US, dip_end)].max() * UA,
+            "after_dip_pct": error[_window(time, dip_end + 10 * US, dip_end + 15 * US)].max(),
+            "dip_overshoot_pct": max(0.0, (ratio[_window(time, dip_end, dip_end + 10 * US)].max() - 1) * 100),
+        }
+        for key, value in found.items():
+            worst[key] = max(worst[key], float(value))
+    return [("a_ua", abs(levels["ia"]) * UA), ("b_ua", abs(levels["ib"]) * UA)] + list(worst.items())

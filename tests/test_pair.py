@@ -59,3 +59,39 @@ def test_multipolar_share_error(tmp_path):
     figures = dict(pair.multipolar_figures(write_multipolar(tmp_path, b_share=0.34)))
     wanted = 255 / 383
     assert figures["share_error_pct"] == pytest.approx(abs(0.66 / wanted - 1) * 100)
+
+
+def write_pair_faults(folder, lost_level=0.02, dip_current=0.0):
+    time = np.linspace(0, 85 * US, 8501)
+    reference = np.where((time > 14 * US) & (time < 34 * US), 0.5, 0.85)
+    supply = np.where((time > 54 * US) & (time < 58 * US), 0.9, 1.8)
+    cat = np.where((time > 4 * US) & (time < 74 * US), 1.8, 0.0)
+    scale = np.ones_like(time)
+    scale[(time > 24 * US) & (time < 34 * US)] = lost_level
+    scale[(time > 54 * US) & (time < 58 * US)] = dip_current
+    scale[(time >= 58 * US) & (time < 59 * US)] = 1.5
+    ia = -400e-6 * scale
+    ib = -200e-6 * scale
+    table = np.column_stack([time, ia, ib, cat, supply, reference])
+    np.savetxt(folder / "pair_faults.dat", table, header="time ia ib cat supply reference", comments="")
+    return folder
+
+
+def test_pair_faults_figures(tmp_path):
+    figures = dict(pair.pair_faults_figures(write_pair_faults(tmp_path)))
+    assert figures["a_ua"] == pytest.approx(400)
+    assert figures["b_ua"] == pytest.approx(200)
+    assert figures["lost_pct"] == pytest.approx(2)
+    assert figures["restored_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dip_ua"] == pytest.approx(0, abs=1e-9)
+    assert figures["after_dip_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dip_overshoot_pct"] == pytest.approx(50)
+
+
+def test_pair_faults_needs_the_reference_to_fall(tmp_path):
+    folder = write_pair_faults(tmp_path)
+    table = np.loadtxt(folder / "pair_faults.dat", skiprows=1)
+    table[:, 5] = 0.85
+    np.savetxt(folder / "pair_faults.dat", table, header="time ia ib cat supply reference", comments="")
+    with pytest.raises(MeasurementError):
+        pair.pair_faults_figures(folder)
