@@ -55,8 +55,4 @@ XCO3 out vcp k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600
 * shortfall at full scale and the surplus at low codes come out about equal.
 XKA ka vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ two units, about 3.1 uA
 XKC mi park ka vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode and switch, gate 0/vdd
-
-* estimated wire loads
-CWI mi vcc 100f
-CWO out vcc 100f
 .ends anodic_mirror
