@@ -49,10 +49,4 @@ XCD3 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum agai
 XCD4 vdum vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 4 plates, 7 pF on vdum against node-D kicks
 XCP1 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 plates, 3.6 pF from vcp to vcc
 XCP2 vcp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 2 plates, 3.6 pF from vcp to vcc
-
-* estimated wire loads
-CWB vbn vss 200f
-CWN vcn vss 100f
-CWU vdum vss 50f
-CWP vcp vcc 100f
 .ends bias
