@@ -33,8 +33,4 @@ XKR vbn vcn sr vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 * iref source's compliance. In operation vbn - dref is about 0.25 V and it is off;
 * any current it takes still goes through the reference units.
 XBP vbn vbn dref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 12.5 uA near 1 V, off at 0.25 V
-
-* estimated wire loads
-CWD nd vss 150f
-CWS vcn vss 50f
 .ends dac_cascode

@@ -13,9 +13,4 @@ XMA ma ano_g nd vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 * the anodic phase instead of a Vsg below vcc, so the array sees about the same drain
 * voltage in both phases and node D swings less between them.
 XMK mi vcp ma vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion at 400 uA, Vgs near Vth
-
-* estimated wire loads
-CWD nd vss 100f
-CWY dmy vss 50f
-CWA ma vss 50f
 .ends steer
