@@ -22,6 +22,7 @@ proc via1_at {x y} {
 }
 
 proc via2_at {x y} {
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
@@ -180,7 +181,7 @@ foreach name [array names ring] {
     lassign $ring($name) left ring_top right
     set middle [expr {($left + $right) / 2}]
     set tie_x [expr {[string match XK* $name] || $name eq "XBP" ? $middle + 0.5 : $middle}]
-    set tie_y [expr {$ring_top - 0.085}]
+    set tie_y $ring_top
     via1_at $tie_x $tie_y
     riser $tie_x $tie_y $vss_y
     via2_at $tie_x $vss_y
