@@ -104,16 +104,16 @@ proc stretch {name terminal to_x} {
     global source drain gate ring
     lassign $ring($name) left bottom right top
     foreach bar_y [set ${terminal}($name)] {
-        set half [expr {$terminal eq "gate" ? 0.16 : 0.2}]
-        rect m2 [expr {min($left, $to_x - 0.3)}] [expr {$bar_y - $half}] \
-            [expr {max($right, $to_x + 0.3)}] [expr {$bar_y + $half}]
+        rect m2 [expr {min($left, $to_x - 0.3)}] [expr {$bar_y - 0.2}] \
+            [expr {max($right, $to_x + 0.3)}] [expr {$bar_y + 0.2}]
     }
 }
 
 load steer
 box values 0 0 0 0
 
-# placement
+# Rows leave 1 um between the outlines of the thick-oxide cells and 2.5 um between
+# the load's nwell and the thick-oxide marker of M_dum.
 set pair_x 2.8
 set cascode_y 0
 set pair_y 25.78
@@ -138,6 +138,8 @@ riser $outer_x [concat $drain(XMA) $source(XMK)]
 set dummy_x -1.5
 riser $dummy_x [concat $drain(XMD) $drain(XDL) $gate(XDL)]
 riser 1.5 $source(XDL)
+
+# source bars also tie the load's nwell ring to vdd
 lassign $ring(XDL) left bottom right top
 foreach bar_y $source(XDL) {
     via1_at [expr {$left + 0.13}] $bar_y
