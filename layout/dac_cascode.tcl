@@ -91,14 +91,12 @@ set level(reference) -4.0
 # Strips of one terminal (source: even strips, drain: odd) run down to a level.
 proc tail {name terminal height} {
     global strips
-    set first [expr {$terminal eq "source" ? 0 : 1}]
     set xs {}
-    foreach strip_x [lrange $strips($name) 0 end] {
-        if {[lsearch $strips($name) $strip_x] % 2 == $first} {
-            rect m1 [expr {$strip_x - 0.115}] [expr {$height - 0.16}] [expr {$strip_x + 0.115}] 0.1
-            via1_at $strip_x $height
-            lappend xs $strip_x
-        }
+    for {set i [expr {$terminal eq "source" ? 0 : 1}]} {$i < [llength $strips($name)]} {incr i 2} {
+        set strip_x [lindex $strips($name) $i]
+        rect m1 [expr {$strip_x - 0.115}] [expr {$height - 0.16}] [expr {$strip_x + 0.115}] 0.1
+        via1_at $strip_x $height
+        lappend xs $strip_x
     }
     return $xs
 }
