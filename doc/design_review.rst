@@ -424,3 +424,26 @@ and every other block schematic, unless a run is named.
        10 mismatch samples a corner, and `make pulse` runs beside `make test`. Both aims stay
        unmet.
      - README bench time table; ci_cpu_minutes and ci_wall_minutes in signoff/pending
+   * - 30
+     - Two channels on one bias miss 0.1 % crosstalk: with shared vbn and vcn a code step of
+       the other channel from 0 to 255 kicks a steady full-scale channel by 24 % and leaves
+       1.97 % 1 us later (tt, schematic blocks).
+     - medium
+     - Each channel has a gate_buffer that copies the unit current into its own reference leg
+       and its own vcn stack, and one reference_leg holds the shared vbn: 0.053 to 0.056 %
+       at every corner.
+     - crosstalk row, every corner
+   * - 46
+     - The reference current lost with both channels of a pair in a cathodic phase: the
+       currents fall with the shared vbn (2.5 to 3.1 % of their level 10 us later) and come
+       back when it returns (0.06 to 0.28 % off 10 us after).
+     - low
+     - None needed: no copy can run away, since every copy follows the shared vbn down.
+     - pair_reference_lost row, every corner
+   * - 47
+     - After a vdd dip to 0.9 V that holds a phase, the current returns with an overshoot that
+       decays within about 2 us: 29 % in one channel at code 77 (tt), 81 to 148 % in the
+       pair, about 0.05 to 0.2 nC, while the dip itself cut about 1.6 nC.
+     - low
+     - None yet. The charge is bounded and the return switch clears it after the pulse.
+     - pair_dip_current row; dip_overshoot_pct printed by the pair_faults bench

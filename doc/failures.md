@@ -183,3 +183,11 @@ With the segmented mirror on 200/1 cascodes, the asymmetric pulse (10 us full ca
 ## CI time with the pulse modes
 
 The CI run of a12c7fd took 4050 s of wall time and 450 CPU minutes on eight cores, against our own aims of 30 minutes and 120 CPU minutes (2446 s and 209 minutes on 7d520c1). The pulse modes added the asymmetric bench (66 runs, 1289 s), charge left in every order and ratio (45 runs against 15), the segment gains (180 DC runs, 447 s), the swapped charge balance (30 more runs) and the model's wide compliance comparison (the model bench went from about 10 s to 138 to 247 s a run, and its planted fault with it). Benches whose circuit did not change also took 1.3 to 2 times as long a run as on 7d520c1 (clock_watch 47 to 51 s against 25 to 34 s, flow 194 s against 111 s), so the machine itself was slower. `make pulse`, one channel run on one core, now runs beside `make test` rather than before it. Both aims stay unmet and listed in signoff/pending. Fewer clock edges in the long whole-channel benches remain the largest saving to try, since the channel, clock_glitch and clock_pause benches alone took 8328 s.
+
+## Crosstalk of two channels on one bias
+
+With both channels' unit gates on one vbn (both reference legs on it, twice the reference current) a code step of channel B from 0 to 255 kicked channel A's steady full-scale cathodic current by 24.0 % and left 1.57 % 1 us later (1.97 % after the step back to 0), against our own 0.1 % row (`signoff sim signoff/maastim.toml crosstalk --corner tt` on dde387c's parent circuit, schematic blocks). The units of a group that switches on go from triode to saturation and take about a picocoulomb of channel charge from the gate node, and more decoupling only trades the kick for a slower recovery at 1 us. B on its own vbn still left 0.240 %, because its group cascodes kick the shared vcn by 82 mV. The fix is a gate_buffer for each channel, which copies the unit current into the channel's own reference leg and its own vcn stack with the single channel's MIM on both, and one reference_leg on the shared vbn: 0.0529 % at tt, 0.0547 % at ss_cold and 0.0555 % at ff_hot (schematic blocks, dde387c).
+
+## Drawing the output stage and the bias
+
+DRC: Magic's LU.3 (p-diffusion more than 15 um from an n-tap) on the mirror's 200 um cascode fingers, mended with an n-tap in every gap between devices; metal2 via enclosure at track ends; MIM plates too near unrelated metal3 (capm.11), mended by joining every plate on its wide side; metal1 patches short of their via pads; mcon and metal1 rules at generated guard-ring corners, mended with half-covered ring vias. LVS: a label on a generated subcell's metal left vss unlabelled in the top cell; the mirror's switches drawn 0.5 um low by an integer division, so their gates missed the contacts; a dummy segment's gate track without a via; the bypass diode's gate riser shorted vbn to vss on metal3; half of group 7's switch with its gate open. Extraction: the mirror's wiring (0.80 pF on mi, 0.43 pF on out against 100 fF estimates) moves the charge left by about +0.25 pC at every corner, so charge_left and charge_left_hot at ss_cold are now met (0.931 and 0.960 pC) and charge_left_anodic_first now misses at ff_hot code 1 (1.195 pC), from `signoff sim signoff/maastim.toml charge_left --corner ss_cold|ff_hot` on 69c92b3 with all five blocks extracted. The mirror's planted width fault changed only the schematic, which the extracted channel no longer simulates, so the fault now narrows the drawn segments as well.
