@@ -85,7 +85,7 @@ xdut vdd vcc 0 iref
 + ret clk rst_n busy halt clk_int stim_pair
 
 .control
-save xdut.vcn xdut.vcp xdut.vdum iref vsense_a#branch vsense_b#branch cat_en_b ano_en_b ret_en_b codeb7 xdut.iref xdut.vcn
+save vsense_a#branch vsense_b#branch cat_en_b ano_en_b ret_en_b codeb7
 tran 10n $&stop_time 0 50n
 let ia = vsense_a#branch
 let ib = vsense_b#branch
@@ -96,6 +96,5 @@ let b_code = v(codeb7)
 set wr_singlescale
 set wr_vecnames
 wrdata crosstalk.dat ia ib b_cat b_ano b_ret b_code
-wrdata bias.dat v(iref) v(xdut.vcn) v(xdut.vcp) v(xdut.vdum)
 .endc
 .end

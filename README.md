@@ -53,6 +53,9 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase, its enables at vcc level: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano. The anodic comparator is enabled at vcc level, so a vdd sag to 1.2 V at the start of its phase does not raise over_ano |
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, two phases in the latched order, gap, tail and rest from latched width, gap, polarity and ratio, started by a rising edge of start, reset by rst_n or halt; the mirror's swap and rotation state, one for each ratio; clip from the comparators sampled in their phases, kept through halt until rst_n |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
+| stim_pair | cells/stim_pair.spice | two channels on one bias for multipolar steering, each with its own array, cascodes, steering, mirror, monitor and return (included by the two-channel benches) |
+| reference_leg | cells/reference_leg.spice | eight unit devices as a cascoded diode that hold the shared vbn of stim_pair |
+| gate_buffer | cells/gate_buffer.spice | a channel's own unit gate and cascode gate in stim_pair, copied from the shared bias through cascoded PMOS mirrors, with the single channel's MIM on both, so one channel's code steps never reach the other |
 | stim_channel model | models/stim_channel.va | Verilog-A model of the analog top for OpenVAF, with its parameters taken from block benches at each corner |
 | sequencer flow | flow/ | the sequencer through the PDK's stock OpenROAD flow on sky130hd, slow and fast corners |
 
@@ -200,13 +203,25 @@ flow/run.sh takes the sequencer through the PDK's stock OpenROAD flow on sky130h
 
 ![The routed sequencer](doc/sequencer_layout.png)
 
-## Drawn array
+## Drawn blocks
 
-The DAC's core, dac_array, is drawn by layout/dac_array.tcl in Magic from the PDK's nfet_01v8 generator (`make layout` writes build/layout/dac_array.gds). Every binary group and the eight reference units are spread symmetrically about the array's centre from a placement table that the script computes, inside a full ring of dummy units with gate, drain and source on vss. A substrate tap line runs in every gap between columns, and the buses d0 to d7, dref, vbn and vss run straight in metal. signoff/dac_array.toml runs DRC (KLayout and Magic), LVS (netgen) and capacitance extraction on it, with one row on the array alone, and its planted fault moves one group 7 unit onto the d6 bus, which LVS must catch. Every bench of signoff/maastim.toml simulates the extracted array, with every other block from its schematic.
+Five blocks are drawn, each by a short Magic script of its own in layout/ from the PDK's device generators with straight metal (`make layout` writes build/layout/NAME.gds): dac_array, dac_cascode, bias, steer and anodic_mirror. In dac_array every binary group and the eight reference units are spread symmetrically about the array's centre inside a ring of dummy units. The anodic mirror's segments are split in two halves placed mirror-symmetric about its centre, with a dummy segment at each end. Each block has its own configuration in signoff/ (KLayout and Magic DRC, netgen LVS, capacitance extraction, one row on the block alone and a planted layout fault that LVS must catch). Since commit 4c6b15d every bench of signoff/maastim.toml simulates all five extracted, with every other block from its schematic. The results table above comes from an earlier run in which only dac_array was extracted, as its netlist column says. The datasheet's layout section shows each block with its area.
 
 ![dac_array as drawn, with its group map](doc/dac_array_layout.png)
 
-The picture is rendered from the GDS by scripts/plot_layout.py (`make layout-plot`).
+The pictures are rendered from the GDS by scripts/plot_layout.py and scripts/plot_blocks.py (`make layout-plot`).
+
+## Two channels on one bias
+
+stim_pair puts two channels on one bias block. A code step moves about a picocoulomb of channel charge onto a channel's unit gates and group-cascode gates, so with both channels on one vbn a step of channel B from 0 to 255 put channel A 1.97 % off 1 us later. Each channel therefore has a gate_buffer with its own vbn and vcn, and one reference_leg holds the shared vbn. `signoff sim signoff/maastim.toml BENCH --corner tt` on a26a6b4, with all five drawn blocks extracted, gave:
+
+| Bench | Figure | Row |
+|---|---|---|
+| crosstalk | A's largest error from 1 us after each of B's edges: 0.0514 % (peak 2.13 % at an edge) | crosstalk, at most 0.1 % |
+| multipolar | codes 255 and 128 into two electrodes returning to one point: 400.41 + 201.00 = 601.41 uA cathodic, share error 0.0078 %, return imbalance 0.048 % | multipolar_imbalance, at most 3 % |
+| pair_faults | reference lost: 2.56 % of the level 10 us later; vdd at 0.9 V: 0.088 uA; 108 % overshoot after the dip | pair_reference_lost at most 5 %, pair_dip_current at most 1 uA |
+
+With schematic blocks on dde387c and 772270f the crosstalk read 0.0547 % at ss_cold and 0.0555 % at ff_hot, and the fault rows were met at both corners.
 
 ## Known limitations
 
@@ -231,7 +246,7 @@ On a fresh machine, with ngspice, Icarus Verilog, Magic, OpenVAF, Yosys, OpenROA
 |---|---|
 | `make pulse` | builds what the channel bench needs and runs it once at tt (code 255, 100 us phases, 10 us gap), printing each phase's charge error, the supply currents, halt and clip, and drawing build/pulse/pulse.png |
 | `make test` | runs the measurement tests (pytest), draws the array, and then `signoff run` on each configuration in signoff/, printing each one's wall time and the pending list |
-| `make layout` | draws dac_array in Magic into build/layout/dac_array.gds (`make layout-plot` renders its picture) |
+| `make layout` | draws every block in layout/ (dac_array, dac_cascode, bias, steer, anodic_mirror) in Magic into build/layout/NAME.gds (`make layout-plot` renders their pictures and the datasheet's area table) |
 | `make model` | compiles models/stim_channel.va with OpenVAF into build/model |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 2 minutes on two cores); `make flow-plot` redraws doc/sequencer_layout.png |
 | `make linearity` | runs the dnl bench for 100 mismatch samples at each corner and writes the model's record of every code, doc/linearity.md and doc/linearity.png (31 minutes with four jobs on a2d6089) |

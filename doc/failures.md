@@ -190,4 +190,4 @@ With both channels' unit gates on one vbn (both reference legs on it, twice the 
 
 ## Drawing the output stage and the bias
 
-DRC: Magic's LU.3 (p-diffusion more than 15 um from an n-tap) on the mirror's 200 um cascode fingers, mended with an n-tap in every gap between devices; metal2 via enclosure at track ends; MIM plates too near unrelated metal3 (capm.11), mended by joining every plate on its wide side; metal1 patches short of their via pads; mcon and metal1 rules at generated guard-ring corners, mended with half-covered ring vias. LVS: a label on a generated subcell's metal left vss unlabelled in the top cell; the mirror's switches drawn 0.5 um low by an integer division, so their gates missed the contacts; a dummy segment's gate track without a via; the bypass diode's gate riser shorted vbn to vss on metal3; half of group 7's switch with its gate open. Extraction: the mirror's wiring (0.80 pF on mi, 0.43 pF on out against 100 fF estimates) moves the charge left by about +0.25 pC at every corner, so charge_left and charge_left_hot at ss_cold are now met (0.931 and 0.960 pC) and charge_left_anodic_first now misses at ff_hot code 1 (1.195 pC), from `signoff sim signoff/maastim.toml charge_left --corner ss_cold|ff_hot` on 69c92b3 with all five blocks extracted. The mirror's planted width fault changed only the schematic, which the extracted channel no longer simulates, so the fault now narrows the drawn segments as well.
+DRC: Magic's LU.3 (p-diffusion more than 15 um from an n-tap) on the mirror's 200 um cascode fingers, mended with an n-tap in every gap between devices; metal2 via enclosure at track ends; MIM plates too near unrelated metal3 (capm.11), mended by joining every plate on its wide side; metal1 patches short of their via pads; mcon and metal1 rules at generated guard-ring corners, mended with half-covered ring vias. LVS: a label on a generated subcell's metal left vss unlabelled in the top cell; the mirror's switches drawn 0.5 um low by an integer division, so their gates missed the contacts; a dummy segment's gate track without a via; the bypass diode's gate riser shorted vbn to vss on metal3; half of group 7's switch with its gate open. Extraction: the mirror's wiring (0.80 pF on mi, 0.43 pF on out against 100 fF estimates) moves the charge left by about +0.25 pC at every corner, so charge_left and charge_left_hot at ss_cold are now met (0.931 and 0.960 pC) and charge_left_anodic_first now misses at ff_hot code 1 (1.195 pC), from `signoff sim signoff/maastim.toml charge_left --corner ss_cold|ff_hot` on 69c92b3 with all five blocks extracted. The mirror's planted width fault changed only the schematic, which the extracted channel no longer simulates, so the fault now narrows the drawn segments as well. Two block decks printed no value at first, because each printed a vector after a second operating point had replaced the plot that held it; each now prints after its own operating point.
