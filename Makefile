@@ -94,11 +94,16 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
-# one pulse of the whole channel with its sequencer at tt: figures printed, plot in build/pulse
+# one short pulse of the whole channel with its sequencer at tt: figures printed, plot in build/pulse
+# The channel bench's own pulse has the specification's 100 us phases; this one has 10 us
+# phases and a 2 us gap, the same job in a tenth of the time.
 PULSE_BUILD = $(BUILD)/pulse
+PULSE_WIDTH = 10
+PULSE_GAP = 2
 
 pulse: rtl cells layout model venv
-	signoff sim signoff/maastim.toml channel --corner tt --out $(PULSE_BUILD)
+	signoff sim signoff/maastim.toml channel --corner tt --at pulse_width=$(PULSE_WIDTH) \
+	  --at pulse_gap=$(PULSE_GAP) --out $(PULSE_BUILD)
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(PULSE_BUILD) $(PULSE_BUILD) --only pulse \
 	  --label "make pulse, $$(git rev-parse --short HEAD 2>/dev/null || echo 'no commit')"
 	@echo "plot: $(PULSE_BUILD)/pulse.png"

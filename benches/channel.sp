@@ -10,10 +10,18 @@ maastim whole channel with its phase sequencer, one pulse, code 255, 100 us phas
 .param pulse_gap = 10
 .param pulse_polarity = 0
 .param pulse_ratio = 0
-.param t_start = 20.2u
-.param t_stop = 245u
+.param t_start = 5.2u
 .param r_tissue = 2.5k
+
+* start is taken at the next rising clock edge, then three lead-in cycles, both phases with
+* the gap between them and one tail cycle; the data run 2.5 us past the tail
+.param t_accept = {tclk/2 + ceil((t_start - tclk/2)/tclk)*tclk}
+.param t_tail_end = {t_accept + (3 + 2*pulse_width + pulse_gap + 1)*tclk}
+.param t_stop = {t_tail_end + 2.5u}
 .csparam logic_high = {vdd}
+.csparam code_value = {pulse_code}
+.csparam width_us = {pulse_width}
+.csparam gap_us = {pulse_gap}
 .csparam clip_time = {t_stop - 1u}
 .csparam stop_time = {t_stop}
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
@@ -63,6 +71,9 @@ let icc = -i(vcc)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat isense cat ano idd icc
+echo "code $&code_value" > pulse.txt
+echo "width_us $&width_us" >> pulse.txt
+echo "gap_us $&gap_us" >> pulse.txt
 
 * clock watch and compliance flags, as 0 or 1 against half of vdd
 let half = $&logic_high / 2

@@ -10,8 +10,13 @@ maastim settling after a code step from 0 to 255 made with start, whole channel 
 .param pulse_gap = 5
 .param pulse_polarity = 0
 .param pulse_ratio = 0
-.param t_start = 20.2u
-.param t_stop = 50u
+.param t_start = 5.2u
+
+* start is taken at the next rising clock edge, then three lead-in cycles, both phases with
+* the gap between them and one tail cycle; the data run 2.5 us past the tail
+.param t_accept = {tclk/2 + ceil((t_start - tclk/2)/tclk)*tclk}
+.param t_tail_end = {t_accept + (3 + 2*pulse_width + pulse_gap + 1)*tclk}
+.param t_stop = {t_tail_end + 2.5u}
 .csparam stop_time = {t_stop}
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 

@@ -41,6 +41,7 @@ rbusy 0 busy 1k
 xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano clk_int 0 0 0 0 stim_channel
 
 .include $ROOT/benches/dc_start.inc
+.include $ROOT/benches/dc_drive.inc
 
 .control
 save vhold#branch elec xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi

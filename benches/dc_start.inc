@@ -1,4 +1,4 @@
-* starting guesses for the whole channel's DC operating points, one phase at a time
+* starting guesses for the bias nets of the channel's DC operating points, one phase at a time
 
 * signoff runs ngspice in HSPICE mode, where a DC sweep solves every point from scratch, as
 * an op does. From scratch Newton cannot find the weakly biased nets (vcp and vdum at 1.6 uA,
@@ -22,23 +22,3 @@
 .nodeset v(xdut.vdum)={start_vdum}
 .nodeset v(xdut.dref)={start_dref}
 .nodeset v(xdut.mi)={start_mi}
-
-* switch drive of the phase
-.nodeset v(xdut.cat_g)={start_cathodic * vcc}
-.nodeset v(xdut.cat_o)={start_cathodic * vdd}
-.nodeset v(xdut.park)={start_cathodic * vdd}
-.nodeset v(xdut.ano_g)={(1 - start_cathodic) * vcc}
-.nodeset v(xdut.ano_o)={(1 - start_cathodic) * vdd}
-.nodeset v(xdut.pu_g)={(1 - start_cathodic) * vcc}
-.nodeset v(xdut.pu_o)={(1 - start_cathodic) * vdd}
-.nodeset v(xdut.ret_g)=0
-.nodeset v(xdut.ret_o)=0
-.nodeset v(xdut.dg_off)={vdd}
-.nodeset v(xdut.dg)=0
-.nodeset v(xdut.hold)=0
-.nodeset v(over_cat)=0
-.nodeset v(over_ano)=0
-
-* Anodic comparator tail, about one Vgs of its enable cascode below vdd. It is not a pin of
-* the analog top, so it is not seeded; a renamed net only draws a warning.
-.nodeset v(xdut.xmonitor.at1)={(1 - start_cathodic) * (vdd - 1)}

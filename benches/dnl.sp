@@ -1,6 +1,7 @@
 maastim DAC linearity from the carry codes, both phases, electrode held at vcc/2
 
 .include $ROOT/cells/stim_channel.spice
+.include $ROOT/benches/output_stage.inc
 
 .csparam logic_high = {vdd}
 .csparam vcc_level = {vcc}
@@ -33,23 +34,18 @@ vc6 c6_s 0 0
 rc6 c6_s code6 1k
 vc7 c7_s 0 0
 rc7 c7_s code7 1k
-vcat cat_s 0 0
-rcat cat_s cat_en 1k
-vano ano_s 0 0
-rano ano_s ano_en 1k
-rren 0 ret_en 1k
+* switch gates of the phase, as the level shifters and segment select drive them
+vcat cat_drive 0 0
+vano ano_drive 0 0
+vpark park_drive 0 0
+vout out_drive 0 {vcc}
 
-* clock watch disarmed: no clock, out of reset, not busy
-rclk 0 clk 1k
-rrst vdd rst_n 1k
-rbusy 0 busy 1k
-
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano clk_int 0 0 0 0 stim_channel
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 elec ret cat_drive ano_drive park_drive out_drive output_stage
 
 .include $ROOT/benches/dc_start.inc
 
 .control
-save vhold#branch xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
+save vhold#branch vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
 
 * Code 0, full scale, and both sides of every carry: with superposing groups each
 * step's DNL depends only on the carry it crosses, and the groups give INL.
@@ -58,19 +54,20 @@ compose code values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255
 let points = length(code)
 let i_cat = vector(points)
 let i_ano = vector(points)
-let unresolved = 0
 
 let phase = 0
 while phase lt 2
   * Guesses for the phase, seeded at full scale. The seed point itself starts from the
   * phase's switch drive, else the anodic seed can land where the codes do not converge.
   if phase = 0
-    alter vcat dc=$&logic_high
+    alter vcat dc=$&vcc_level
+    alter vpark dc=$&logic_high
   else
     alterparam start_cathodic = 0
     reset
     destroy all
-    alter vano dc=$&logic_high
+    alter vano dc=$&vcc_level
+    alter vout dc=0
   end
   foreach bit vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
     alter $bit dc=$&logic_high
@@ -83,9 +80,11 @@ while phase lt 2
   reset
   destroy all
   if phase = 0
-    alter vcat dc=$&logic_high
+    alter vcat dc=$&vcc_level
+    alter vpark dc=$&logic_high
   else
-    alter vano dc=$&logic_high
+    alter vano dc=$&vcc_level
+    alter vout dc=0
   end
 
   let index = 0
@@ -116,17 +115,10 @@ while phase lt 2
     alter vc7 dc=$&level
     let rest = floor(rest / 2)
     op
-    * A failed operating point can leave a shifter latch half-way; count it.
     if phase = 0
       let const.i_cat[index] = -i(vhold)
-      if v(xdut.cat_g) lt 0.9 * v(vcc)
-        let const.unresolved = const.unresolved + 1
-      end
     else
       let const.i_ano[index] = i(vhold)
-      if v(xdut.ano_g) lt 0.9 * v(vcc) | v(xdut.pu_g) lt 0.9 * v(vcc)
-        let const.unresolved = const.unresolved + 1
-      end
     end
     destroy all
     let index = index + 1
@@ -135,13 +127,9 @@ while phase lt 2
 end
 
 setplot const
-if unresolved = 0
-  setscale code
-  set wr_singlescale
-  set wr_vecnames
-  wrdata carries.dat i_cat i_ano
-else
-  echo "gate drive unresolved at some codes"
-end
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata carries.dat i_cat i_ano
 .endc
 .end

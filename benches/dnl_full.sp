@@ -1,6 +1,7 @@
 maastim DAC linearity, full sweep of every code in both phases, electrode held at vcc/2
 
 .include $ROOT/cells/stim_channel.spice
+.include $ROOT/benches/output_stage.inc
 
 .csparam logic_high = {vdd}
 .param logic_high = {vdd}
@@ -29,7 +30,7 @@ bc5 c5_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 32) - 2 * floor((v(code_v
 bc6 c6_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 64) - 2 * floor((v(code_v) + 0.5) / 128))
 bc7 c7_s 0 v = logic_high * (floor((v(code_v) + 0.5) / 128) - 2 * floor((v(code_v) + 0.5) / 256))
 
-* code bits and phase enables, each through 1 kohm
+* code bits, each through 1 kohm
 rc0 c0_s code0 1k
 rc1 c1_s code1 1k
 rc2 c2_s code2 1k
@@ -38,23 +39,19 @@ rc4 c4_s code4 1k
 rc5 c5_s code5 1k
 rc6 c6_s code6 1k
 rc7 c7_s code7 1k
-vcat cat_s 0 {logic_high}
-rcat cat_s cat_en 1k
-vano ano_s 0 0
-rano ano_s ano_en 1k
-rren 0 ret_en 1k
 
-* clock watch disarmed: no clock, out of reset, not busy
-rclk 0 clk 1k
-rrst vdd rst_n 1k
-rbusy 0 busy 1k
+* switch gates of the phase, as the level shifters and segment select drive them
+vcat cat_drive 0 {vcc}
+vano ano_drive 0 0
+vpark park_drive 0 {logic_high}
+vout out_drive 0 {vcc}
 
-xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 cat_en ano_en ret_en elec ret clk rst_n busy halt over_cat over_ano clk_int 0 0 0 0 stim_channel
+xdut vdd vcc 0 iref code0 code1 code2 code3 code4 code5 code6 code7 elec ret cat_drive ano_drive park_drive out_drive output_stage
 
 .include $ROOT/benches/dc_start.inc
 
 .control
-save vhold#branch code_v xdut.cat_g xdut.ano_g xdut.pu_g vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
+save vhold#branch code_v vcc xdut.vcp xdut.vcn xdut.vdum xdut.dref xdut.mi
 
 * cathodic, guesses seeded at full scale
 alter vcode dc=255
@@ -66,13 +63,14 @@ end
 reset
 dc vcode 0 255 1
 let i_cat = -i(vhold)
-let cat_ok = vecmin(v(xdut.cat_g)) gt 0.9 * v(vcc)[0]
 
 * anodic, guesses seeded at full scale
 alterparam start_cathodic = 0
 reset
 alter vcat dc=0
-alter vano dc=$&logic_high
+alter vpark dc=0
+alter vano dc=$&vcc_level
+alter vout dc=0
 alter vcode dc=255
 op
 foreach net vcp vcn vdum dref mi
@@ -81,21 +79,16 @@ foreach net vcp vcn vdum dref mi
 end
 reset
 alter vcat dc=0
-alter vano dc=$&logic_high
+alter vpark dc=0
+alter vano dc=$&vcc_level
+alter vout dc=0
 dc vcode 0 255 1
 let i_ano = i(vhold)
 let i_cat = dc1.i_cat
 let code = v(code_v)
-let ano_ok = vecmin(v(xdut.ano_g)) gt 0.9 * v(vcc)[0] & vecmin(v(xdut.pu_g)) gt 0.9 * v(vcc)[0]
-
-* A failed operating point can leave a shifter latch half-way; then nothing is written.
-if ano_ok & dc1.cat_ok
-  setscale code
-  set wr_singlescale
-  set wr_vecnames
-  wrdata dnl.dat i_cat i_ano
-else
-  echo "gate drive did not resolve during the sweep"
-end
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata dnl.dat i_cat i_ano
 .endc
 .end

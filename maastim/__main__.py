@@ -48,9 +48,11 @@ def build_parser() -> argparse.ArgumentParser:
     for name in BENCHES:
         command = commands.add_parser(name, parents=[common])
         if name == "channel":
-            command.add_argument("--code", type=int, required=True, help="DAC code, 1..255")
             command.add_argument(
-                "--width-us", type=float, required=True, help="phase width in us"
+                "--code", type=int, help="DAC code, 1..255 (default: the deck's pulse.txt)"
+            )
+            command.add_argument(
+                "--width-us", type=float, help="phase width in us (default: the deck's pulse.txt)"
             )
         if name == "charge_left":
             command.add_argument(
@@ -74,7 +76,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         folder = run_folder(args.dir)
         if args.bench == "channel":
-            figures = benches.channel(folder, args.code, args.width_us)
+            code, width_us = args.code, args.width_us
+            if code is None or width_us is None:
+                pulse = benches.read_pulse(folder)
+                code = int(pulse["code"]) if code is None else code
+                width_us = pulse["width_us"] if width_us is None else width_us
+            figures = benches.channel(folder, code, width_us)
         elif args.bench == "charge_left":
             figures = benches.charge_left(folder, args.capacitance_uf)
         else:

@@ -197,6 +197,31 @@ def charge_left(folder: Path, capacitance_uf: float) -> Figures:
     return [("q_left_pc", abs(left) * PC), ("q_net_pc", left * PC)]
 
 
+PULSE_KEYS = ("code", "width_us", "gap_us")
+
+
+def read_pulse(folder: Path) -> dict[str, float]:
+    """Code, phase width and gap that the channel deck ran, from its pulse.txt."""
+    path = folder / "pulse.txt"
+    if not path.exists():
+        raise MeasurementError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in PULSE_KEYS:
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line {line!r}") from None
+    if set(values) != set(PULSE_KEYS):
+        raise MeasurementError(f"{path}: one of {', '.join(PULSE_KEYS)} missing")
+    code = values["code"]
+    if code != int(code) or not 1 <= code <= 255 or values["width_us"] <= 0 or values["gap_us"] < 0:
+        raise MeasurementError(f"{path}: code, width or gap out of range")
+    return values
+
+
 def channel(folder: Path, code: int, width_us: float) -> Figures:
     programmed = measure.programmed_charge(code, width_us * US)
     table = read_table(folder / "channel.dat", ["time", "isense", "cat", "ano", "idd", "icc"])

@@ -16,25 +16,19 @@ from maastim.spice import printed
 BEGIN = "<!-- begin generated tables -->"
 END = "<!-- end generated tables -->"
 
-# Where each bench's figures come from. Every channel bench holds the extracted dac_array
-# with the other blocks schematic, and signoff labels those rows "schematic".
-CHANNEL = "extracted dac_array, other blocks schematic"
+# Where each bench's figures come from: benches without cells, then each run's cells.spice,
+# which names the blocks that signoff took from their layout.
 NETLIST = {
     "sequencer": "RTL in Icarus",
     "flow": "routed sequencer",
-    **{bench: f"{CHANNEL}, sequencer RTL"
-       for bench in ("channel", "code_step", "clock_stop", "clock_pause", "clip", "clock_glitch",
-                     "pulse_train")},
-    "segment_select": "segment_select and supply_guard alone, schematic",
-    "mirror_segments": "anodic_mirror with its bias chain (extracted dac_array), schematic",
 }
+WITH_SEQUENCER = ("channel", "code_step", "clock_stop", "clock_pause", "clip", "clock_glitch",
+                  "pulse_train")
+MODEL_ROWS = ("model_agreement", "model_quarter_error", "model_compliance_error", "model_droop_cat",
+              "model_droop_ano")
 ROW_NETLIST = {
-    "model_agreement": f"model against the transistors ({CHANNEL})",
     "model_full_scale_cat": "model",
     "model_full_scale_ano": "model",
-    **{name: f"model against the transistors ({CHANNEL})"
-       for name in ("model_quarter_error", "model_compliance_error", "model_droop_cat",
-                    "model_droop_ano")},
     "routed_sequencer_bench": "routed netlist in Icarus",
     "routed_sequencer_reset": "routed netlist in Icarus",
 }
@@ -97,14 +91,46 @@ def typical_text(entries):
     return text if nominal else f"{text} (samples)"
 
 
-def netlist_of(name, row):
+def joined(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def cells_text(run, bench):
+    """The blocks of one of the bench's runs, extracted and schematic, from its cells.spice."""
+    found = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    if not found:
+        sys.exit(f"{Path(run) / 'spec' / bench}: no run with a cells.spice")
+    extracted, schematic = [], []
+    for line in found[0].read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "*" and not line.startswith("* The cells"):
+            (extracted if line.endswith("extracted by Magic") else schematic).append(words[1].rstrip(","))
+    if not extracted and not schematic:
+        sys.exit(f"{found[0]}: no cells named")
+    if not extracted:
+        return f"{joined(schematic)} alone, schematic" if len(schematic) <= 3 else "schematic"
+    if not schematic:
+        return f"extracted {joined(extracted)}"
+    if len(schematic) <= 3:
+        return f"extracted {joined(extracted)}, {joined(schematic)} schematic"
+    return f"extracted {joined(extracted)}, other blocks schematic"
+
+
+def netlist_of(name, row, run):
     if name in ROW_NETLIST:
         return ROW_NETLIST[name]
     bench = row["figure"].split(".")[0]
-    return NETLIST.get(bench, CHANNEL)
+    if bench in NETLIST:
+        return NETLIST[bench]
+    text = cells_text(run, bench)
+    if name in MODEL_ROWS:
+        return f"model against the transistors ({text})"
+    if bench in WITH_SEQUENCER:
+        return f"{text}, sequencer RTL"
+    return text
 
 
-def electrical_table(rows, values):
+def electrical_table(rows, values, run):
     lines = [
         "| Characteristic | Limit | Typical | Worst | Where | Unit | Netlist | Status |",
         "|---|---|---|---|---|---|---|---|",
@@ -123,7 +149,7 @@ def electrical_table(rows, values):
             status = f"stretch, {status}"
         lines.append(
             f"| {about} | {limit_text(row)} | {typical_text(entries)} | {number(worst_value)} "
-            f"| {worst_where} | {unit} | {netlist_of(name, row)} | {status} |"
+            f"| {worst_where} | {unit} | {netlist_of(name, row, run)} | {status} |"
         )
     return lines
 
@@ -172,7 +198,7 @@ def main():
         "Typical is the range at tt over both phases and `at` points, on nominal devices where the row "
         "has them. Rows of a command that simulates no corner (sequencer, flow) show tt.",
         "",
-        *electrical_table(rows, values),
+        *electrical_table(rows, values, args.run),
         "",
         "### Supply currents",
         "",
@@ -192,7 +218,7 @@ def main():
             f"Figures from {args.label}, the same table as the datasheet's electrical "
             "characteristics.",
             "",
-            *electrical_table(rows, values),
+            *electrical_table(rows, values, args.run),
             END,
         ])
 

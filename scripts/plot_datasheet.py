@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from maastim import measure, read_table
+from maastim import benches, measure, read_table
 from maastim.data import MeasurementError
 
 UA = 1e6
@@ -52,14 +52,36 @@ def finish(figure, axis, title, path):
     plt.close(figure)
 
 
+def extracted_blocks(folder):
+    """Blocks that a run simulated from their layout, as its cells.spice names them."""
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        raise MeasurementError(f"{cells}: missing")
+    names = [line.split()[1].rstrip(",") for line in cells.read_text().splitlines()
+             if line.startswith("* ") and line.endswith("extracted by Magic")]
+    if not names:
+        return "schematic"
+    if len(names) == 1:
+        return f"{names[0]} extracted"
+    return f"{', '.join(names[:-1])} and {names[-1]} extracted"
+
+
+def number(value):
+    return f"{value:g}"
+
+
 def pulse(spec, label, path):
-    table = read_table(run_folder(spec, "channel") / "channel.dat", ["time", "isense"])
+    folder = run_folder(spec, "channel")
+    shape = benches.read_pulse(folder)
+    table = read_table(folder / "channel.dat", ["time", "isense"])
     figure, axis = plt.subplots(figsize=SIZE, dpi=100)
     axis.plot(table["time"] * US, table["isense"] * UA, color="tab:blue", linewidth=1.2)
     axis.axhline(0, color="0.6", linewidth=0.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("electrode current (uA)")
-    finish(figure, axis, f"One pulse, code 255, 100 us phases, 10 us gap (tt, extracted array, {label})", path)
+    title = (f"One pulse, code {int(shape['code'])}, {number(shape['width_us'])} us phases, "
+             f"{number(shape['gap_us'])} us gap\n(tt, {extracted_blocks(folder)}, {label})")
+    finish(figure, axis, title, path)
 
 
 def mode_folder(spec, polarity, ratio):
@@ -94,7 +116,8 @@ def pulse_modes(spec, label, path):
 
 
 def dnl_inl(spec, label, path):
-    table = read_table(run_folder(spec, "dnl_full") / "dnl.dat", ["code", "i_cat", "i_ano"])
+    folder = run_folder(spec, "dnl_full")
+    table = read_table(folder / "dnl.dat", ["code", "i_cat", "i_ano"])
     cat, ano = measure.order_by_code(table["code"], table["i_cat"], table["i_ano"])
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     codes = np.arange(measure.CODES)
@@ -107,11 +130,12 @@ def dnl_inl(spec, label, path):
     lower.set_xlabel("code")
     upper.legend(fontsize=8)
     lower.grid(True, linewidth=0.3)
-    finish(figure, upper, f"Full code sweep, nominal devices (tt, extracted array, {label})", path)
+    finish(figure, upper, f"Full code sweep, nominal devices\n(tt, {extracted_blocks(folder)}, {label})", path)
 
 
 def compliance(spec, label, path):
-    table = read_table(run_folder(spec, "compliance") / "compliance.dat", ["velec", "i_cat", "i_ano"])
+    folder = run_folder(spec, "compliance")
+    table = read_table(folder / "compliance.dat", ["velec", "i_cat", "i_ano"])
     figure, axis = plt.subplots(figsize=SIZE, dpi=100)
     for current, phase, colour in ((table["i_cat"], "cathodic", "tab:blue"),
                                    (table["i_ano"], "anodic", "tab:red")):
@@ -120,12 +144,13 @@ def compliance(spec, label, path):
     axis.set_xlabel("electrode voltage (V)")
     axis.set_ylabel("current from mid-rail (%)")
     axis.legend(fontsize=8)
-    finish(figure, axis, f"Output current against electrode voltage, code 255, vcc 4.5 V (tt, extracted array, {label})",
-           path)
+    finish(figure, axis, f"Output current against electrode voltage, code 255, vcc 4.5 V\n"
+           f"(tt, {extracted_blocks(folder)}, {label})", path)
 
 
 def settling_edge(spec, label, path):
-    table = read_table(run_folder(spec, "settling") / "settling.dat", ["time", "isense", "cat", "ano"])
+    folder = run_folder(spec, "settling")
+    table = read_table(folder / "settling.dat", ["time", "isense", "cat", "ano"])
     time = table["time"]
     edges = measure.phase_edges(time, table["cat"], table["ano"])
     window = (time > edges.cat_rise - 0.05e-6) & (time < edges.cat_rise + 0.5e-6)
@@ -137,7 +162,7 @@ def settling_edge(spec, label, path):
         axis.axhline(level, color="0.5", linewidth=0.6, linestyle="--")
     axis.set_xlabel("time after the cathodic enable (us)")
     axis.set_ylabel("sink current (uA)")
-    finish(figure, axis, f"Cathodic rising edge, code 255 (tt, extracted array, {label})", path)
+    finish(figure, axis, f"Cathodic rising edge, code 255\n(tt, {extracted_blocks(folder)}, {label})", path)
 
 
 CURVES = {"pulse": pulse, "dnl_inl": dnl_inl, "compliance": compliance,

@@ -456,3 +456,26 @@ def test_clock_glitch_rejects_bad_data(tmp_path, fault):
         lines[500] = lines[500].replace("e-", "q-", 1)
         path.write_text("\n".join(lines) + "\n")
     assert_failed(run("clock_glitch", tmp_path))
+
+
+def test_channel_reads_pulse_file(tmp_path):
+    time, isense, cat, ano, idd, icc = channel_case(77, 50.0 * US, 2.5, -1.0)
+    write_wrdata(
+        tmp_path / "channel.dat",
+        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
+    )
+    (tmp_path / "pulse.txt").write_text("code 77\nwidth_us 5.000000e+01\ngap_us 10\n")
+    result = run("channel", tmp_path)
+    check(result, channel_expected(2.5, -1.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["code 77\nwidth_us 10\n", "code 300\nwidth_us 10\ngap_us 2\n",
+                                  "code 77\nwidth_us ten\ngap_us 2\n"])
+def test_channel_rejects_bad_pulse_file(tmp_path, text):
+    time, isense, cat, ano, idd, icc = channel_case()
+    write_wrdata(
+        tmp_path / "channel.dat",
+        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
+    )
+    (tmp_path / "pulse.txt").write_text(text)
+    assert_failed(run("channel", tmp_path))
