@@ -239,12 +239,12 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 On a fresh machine, with ngspice, Icarus Verilog, Magic, OpenVAF, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), KLayout and signoff installed, start with these two:
 
-    make pulse    # one pulse of the whole channel with its sequencer at tt, figures printed, plot in build/pulse/pulse.png
+    make pulse    # one short pulse of the whole channel with its sequencer at tt, figures printed, plot in build/pulse/pulse.png
     make test     # the measurement tests, then signoff run on every configuration
 
 | Command | What it does |
 |---|---|
-| `make pulse` | builds what the channel bench needs and runs it once at tt (code 255, 100 us phases, 10 us gap), printing each phase's charge error, the supply currents, halt and clip, and drawing build/pulse/pulse.png |
+| `make pulse` | builds what the channel bench needs and runs it once at tt with a short pulse (code 255, 10 us phases, 2 us gap, against the channel bench's 100 us and 10 us), printing each phase's charge error, the supply currents, halt and clip, and drawing build/pulse/pulse.png |
 | `make test` | runs the measurement tests (pytest), draws the array, and then `signoff run` on each configuration in signoff/, printing each one's wall time and the pending list |
 | `make layout` | draws every block in layout/ (dac_array, dac_cascode, bias, steer, anodic_mirror) in Magic into build/layout/NAME.gds (`make layout-plot` renders their pictures and the datasheet's area table) |
 | `make model` | compiles models/stim_channel.va with OpenVAF into build/model |
