@@ -7,11 +7,12 @@
 * One bias and one reference leg for both channels. A code step moves about a picocoulomb
 * of channel charge on a channel's unit and cascode gates, a 24 % kick on a shared vbn, so
 * each channel has its own copies of vbn and vcn (gate_buffer), and the shared nets only
-* bias static copies.
+* bias static copies. The reference leg also holds the mirror input (vbp) and cascode gate
+* (vcq) that every gate_buffer copies from, so only the output segments differ by channel.
 xbias iref vcn vdum vcp vdd vcc vss bias
-xreference iref vcn vdd vss reference_leg
-xbuffer_a iref vcn vcp vbn_a vcn_a vdd vcc vss gate_buffer
-xbuffer_b iref vcn vcp vbn_b vcn_b vdd vcc vss gate_buffer
+xreference iref vcn vbp vcq vdd vcc vss reference_leg
+xbuffer_a iref vcn vbp vcq vbn_a vcn_a vdd vcc vss gate_buffer
+xbuffer_b iref vcn vbp vcq vbn_b vcn_b vdd vcc vss gate_buffer
 xguard vdd vcc vss hold supply_guard
 xreceiver clk iref clk_int vdd vss clock_receiver
 xwatch clk_int rst_n busy iref halt vdd vss clock_watch

@@ -30,6 +30,7 @@ BENCHES = {
     "crosstalk": pair.crosstalk_figures,
     "multipolar": pair.multipolar_figures,
     "pair_faults": pair.pair_faults_figures,
+    "pair_match": pair.pair_match_figures,
 }
 
 

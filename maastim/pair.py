@@ -157,3 +157,30 @@ def pair_faults_figures(folder: Path) -> Figures:
         for key, value in found.items():
             worst[key] = max(worst[key], float(value))
     return [("a_ua", abs(levels["ia"]) * UA), ("b_ua", abs(levels["ib"]) * UA)] + list(worst.items())
+
+
+def pair_match(cathodic: tuple[float, float], anodic: tuple[float, float]) -> Figures:
+    """Each channel's full scale in each phase, from the electrode source currents (negative
+    while the channel sinks), and each phase's A/B ratio error."""
+    figures: Figures = []
+    currents: Figures = []
+    errors: Figures = []
+    for phase, sign, (a, b) in (("cat", -1, cathodic), ("ano", 1, anodic)):
+        a, b = sign * a, sign * b
+        if a <= 0 or b <= 0:
+            raise MeasurementError(
+                f"{phase}: both channels must carry current the phase's way, got "
+                f"{a * UA:.6g} uA and {b * UA:.6g} uA"
+            )
+        figures += [(f"{phase}_a_ua", a * UA), (f"{phase}_b_ua", b * UA), (f"{phase}_ratio", a / b)]
+        currents += [("fs_ua", a * UA), ("fs_ua", b * UA)]
+        errors.append(("ratio_error_pct", abs(a / b - 1) * 100))
+    return figures + currents + errors
+
+
+def pair_match_figures(folder: Path) -> Figures:
+    table = read_table(folder / "pair_match.dat", ["phase", "ia", "ib"])
+    phases = list(table["phase"])
+    if phases != [1.0, 0.0]:
+        raise MeasurementError(f"expected a cathodic then an anodic point, got phases {phases}")
+    return pair_match((table["ia"][0], table["ib"][0]), (table["ia"][1], table["ib"][1]))

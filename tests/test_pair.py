@@ -95,3 +95,56 @@ def test_pair_faults_needs_the_reference_to_fall(tmp_path):
     np.savetxt(folder / "pair_faults.dat", table, header="time ia ib cat supply reference", comments="")
     with pytest.raises(MeasurementError):
         pair.pair_faults_figures(folder)
+
+
+def test_pair_match_full_scale_and_ratio_in_each_phase():
+    figures = pair.pair_match((-400e-6, -396e-6), (402e-6, 398e-6))
+    named = dict((name, value) for name, value in figures if name.endswith(("_ua", "_ratio")))
+    assert named["cat_a_ua"] == pytest.approx(400)
+    assert named["cat_b_ua"] == pytest.approx(396)
+    assert named["ano_a_ua"] == pytest.approx(402)
+    assert named["cat_ratio"] == pytest.approx(400 / 396)
+    assert [value for name, value in figures if name == "fs_ua"] == pytest.approx([400, 396, 402, 398])
+    errors = [value for name, value in figures if name == "ratio_error_pct"]
+    assert errors == pytest.approx([100 * (400 / 396 - 1), 100 * (402 / 398 - 1)])
+
+
+def test_pair_match_ratio_error_either_way_round():
+    high_a = pair.pair_match((-404e-6, -400e-6), (400e-6, 400e-6))
+    high_b = pair.pair_match((-400e-6, -404e-6), (400e-6, 400e-6))
+    errors_a = [value for name, value in high_a if name == "ratio_error_pct"]
+    errors_b = [value for name, value in high_b if name == "ratio_error_pct"]
+    assert errors_a[0] == pytest.approx(1.0)
+    assert errors_b[0] == pytest.approx(100 * (1 - 400 / 404))
+    assert errors_a[1] == errors_b[1] == pytest.approx(0)
+
+
+def test_pair_match_needs_each_phase_the_right_way():
+    with pytest.raises(MeasurementError):
+        pair.pair_match((400e-6, -400e-6), (400e-6, 400e-6))
+    with pytest.raises(MeasurementError):
+        pair.pair_match((-400e-6, -400e-6), (400e-6, -1e-9))
+
+
+def write_pair_match(folder, phases=(1, 0), columns="phase ia ib"):
+    rows = [f"{phase} {-400e-6 if phase else 401e-6} {-399e-6 if phase else 402e-6}" for phase in phases]
+    (folder / "pair_match.dat").write_text(columns + "\n" + "\n".join(rows) + "\n")
+    return folder
+
+
+def test_pair_match_figures_from_the_bench_file(tmp_path):
+    figures = dict(pair.pair_match_figures(write_pair_match(tmp_path)))
+    assert figures["cat_b_ua"] == pytest.approx(399)
+    assert figures["ano_ratio"] == pytest.approx(401 / 402)
+
+
+@pytest.mark.parametrize("phases, columns", [((0, 1), "phase ia ib"), ((1,), "phase ia ib"),
+                                             ((1, 0), "phase ia ic")])
+def test_pair_match_figures_refuse_a_garbled_file(tmp_path, phases, columns):
+    with pytest.raises(MeasurementError):
+        pair.pair_match_figures(write_pair_match(tmp_path, phases, columns))
+
+
+def test_pair_match_figures_need_the_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        pair.pair_match_figures(tmp_path)
