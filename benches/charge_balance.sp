@@ -1,8 +1,9 @@
-maastim charge balance, code 77 (120.8 uA), 100 us phases, 10 us gap
+maastim charge balance, 100 us phases, 10 us gap, code 77 (120.8 uA) unless set
 
 .include $ROOT/cells/stim_channel.spice
 
 .param swap = 0
+.param code = 77
 .param edge = 5n
 .param t_open = 3u
 .param t_cat = 5u
@@ -12,6 +13,7 @@ maastim charge balance, code 77 (120.8 uA), 100 us phases, 10 us gap
 .param t_close = 217u
 .param t_stop = 226u
 .csparam stop_time = {t_stop}
+.func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 
 * supplies and electrode return
 vdd vdd 0 {vdd}
@@ -23,16 +25,23 @@ iref 0 iref 12.549u
 rref iref 0 100meg
 cref iref 0 5p
 
-* code 77 (0100 1101) through 1 kohm
-vhigh high_s 0 {vdd}
-rc0 high_s code0 1k
-rc1 0 code1 1k
-rc2 high_s code2 1k
-rc3 high_s code3 1k
-rc4 0 code4 1k
-rc5 0 code5 1k
-rc6 high_s code6 1k
-rc7 0 code7 1k
+* code through 1 kohm
+vc0 c0_s 0 {vdd*bit(code,0)}
+rc0 c0_s code0 1k
+vc1 c1_s 0 {vdd*bit(code,1)}
+rc1 c1_s code1 1k
+vc2 c2_s 0 {vdd*bit(code,2)}
+rc2 c2_s code2 1k
+vc3 c3_s 0 {vdd*bit(code,3)}
+rc3 c3_s code3 1k
+vc4 c4_s 0 {vdd*bit(code,4)}
+rc4 c4_s code4 1k
+vc5 c5_s 0 {vdd*bit(code,5)}
+rc5 c5_s code5 1k
+vc6 c6_s 0 {vdd*bit(code,6)}
+rc6 c6_s code6 1k
+vc7 c7_s 0 {vdd*bit(code,7)}
+rc7 c7_s code7 1k
 
 * phase enables from the bench, 5 ns edges through 1 kohm
 vren ren_s 0 PWL(0 {vdd} {t_open} {vdd} {t_open+edge} 0 {t_close} 0 {t_close+edge} {vdd})

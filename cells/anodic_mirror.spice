@@ -32,22 +32,32 @@ XOB1 sb1 ob1_g k1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd
 XOB2 sb2 ob2_g k2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ same drop as the input switch
 XOB3 sb3 ob3_g k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ same drop as the input switch
 
-* Low-voltage cascodes at vcp, one for segment k of either half on each side. Only one
-* switch of each pair conducts, so every conducting cascode carries a quarter of the
-* current in every mode and the lone output segment of the quarter mode sees the same
-* drain voltage as the input segments. We share them rather than give each switch its
-* own, because the idle cascode drains on mi and out moved charge_left by about 0.3 pC.
-* The quarter phase holds the electrode about 0.75 V lower than a full phase, and each
-* cascode is wide so that the segment's drain follows the electrode by only a few mV
-* (0.012 % less quarter-phase gain at ff_hot than at 200/1).
-XCI0 mi vcp j0 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCI1 mi vcp j1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCI2 mi vcp j2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCI3 mi vcp j3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCO0 out vcp k0 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCO1 out vcp k1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCO2 out vcp k2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
-XCO3 out vcp k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+* Cascodes, one for segment k of either half on each side. Only one switch of each pair
+* conducts, so every conducting cascode carries a quarter of the current in every mode
+* and the lone output segment of the quarter mode sees the same drain voltage as the
+* input segments. We share them rather than give each switch its own, because the idle
+* cascode drains on mi and out moved charge_left by about 0.3 pC. Their gate cg sits a
+* fixed 0.55 V below the mirror gate (the follower below), not at the fixed vcp: at low
+* codes the gate rises towards vcc and a fixed cascode gate let the input cascode fall
+* into triode, 0.16 V of drain split between the halves at ff_hot and code 1.
+XCI0 mi cg j0 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCI1 mi cg j1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCI2 mi cg j2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCI3 mi cg j3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCO0 out cg k0 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCO1 out cg k1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCO2 out cg k2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+XCO3 out cg k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
+
+* Cascode gate follower. A native device keeps the shift small although its source sits
+* 4 V above the substrate: 0.54 to 0.59 V over the corners, in the middle of the 0.3 to
+* 0.7 V over which both halves' segment drains agree within 10 mV at every code.
+XF vcc mi cg vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ kit bin, 0.55 V shift at 1.6 uA
+
+* follower current, a copy of the vcp diode's unit current
+XQ nq vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the vcp diode, 1.6 uA
+XN1 nq nq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, the sink stays saturated down to 0.5 V
+XN2 cg nq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XN1
 
 * Keep-alive sink. Between anodic windows it holds the input half on its own diode at about
 * 3 uA instead of at vcc, so the mirror gate only moves between this level and its

@@ -15,6 +15,9 @@ set kinds {
     cascode  {pfet_g5v0d10v5 200 1 4}
     hv_sink  {nfet_g5v0d10v5 0.42 0.5 1}
     lv_sink  {nfet_01v8 2.4 8 1}
+    follower {nfet_05v0_nvt 10 0.9 1}
+    hv_copy  {nfet_g5v0d10v5 1 4 1}
+    p_copy   {pfet_g5v0d10v5 0.42 4 1}
 }
 foreach {kind spec} $kinds {
     lassign $spec device w l nf
@@ -32,7 +35,7 @@ foreach {kind spec} $kinds {
     # the channel, so the diffusion's own offset is measured here.
     load $cell($kind)
     select top cell
-    select area [dict get {pfet_g5v0d10v5 mvpdiff nfet_g5v0d10v5 mvndiff nfet_01v8 ndiff} $device]
+    select area [dict get {pfet_g5v0d10v5 mvpdiff nfet_g5v0d10v5 mvndiff nfet_05v0_nvt mvndiff nfet_01v8 ndiff} $device]
     lassign [select bbox] x1 y1 x2 y2
     set offset($kind) [expr {($y1 + $y2) / 2.0 * $w / ($y2 - $y1)}]
 }
@@ -77,10 +80,10 @@ set segment_order {A0 B0 B1 A1 B2 A2 A3 B3}
 # Left side from its outer end inwards, one entry each: name kind strip nets gate.
 # The right side is its mirror image with half B's switches.
 set left_cascodes {
-    {CI0 cascode {j0 mi j0 mi j0} vcp}
-    {CO0 cascode {k0 out k0 out k0} vcp}
-    {CI1 cascode {j1 mi j1 mi j1} vcp}
-    {CO1 cascode {k1 out k1 out k1} vcp}
+    {CI0 cascode {j0 mi j0 mi j0} cg}
+    {CO0 cascode {k0 out k0 out k0} cg}
+    {CI1 cascode {j1 mi j1 mi j1} cg}
+    {CO1 cascode {k1 out k1 out k1} cg}
 }
 set left_switches {
     {IA0 switch {sa0 j0} ia_g}
@@ -93,10 +96,10 @@ set left_switches {
     {OA3 switch {sa3 k3} oa3_g}
 }
 set right_cascodes {
-    {CI2 cascode {j2 mi j2 mi j2} vcp}
-    {CO2 cascode {k2 out k2 out k2} vcp}
-    {CI3 cascode {j3 mi j3 mi j3} vcp}
-    {CO3 cascode {k3 out k3 out k3} vcp}
+    {CI2 cascode {j2 mi j2 mi j2} cg}
+    {CO2 cascode {k2 out k2 out k2} cg}
+    {CI3 cascode {j3 mi j3 mi j3} cg}
+    {CO3 cascode {k3 out k3 out k3} cg}
 }
 set right_switches {
     {IB0 switch {sb0 j0} ib_g}
@@ -131,8 +134,10 @@ proc mirrored {entries} {
     return $result
 }
 
+# The follower's current copy sits at the right end, outside the symmetric part.
 set groups [list $left_cascodes $left_switches $left_segments \
-    $right_segments [mirrored $right_switches] [mirrored $right_cascodes]]
+    $right_segments [mirrored $right_switches] [mirrored $right_cascodes] \
+    {{Q p_copy {vcc nq} vcp}}]
 
 # x positions, 2 um between diffusions with an nwell tap in every gap
 set gap 2.0
@@ -154,8 +159,8 @@ set row $shifted
 
 # Routing channels: source and drain nets below the row, gate nets above it. The vcc
 # track is wide because every segment's source current runs along it.
-set bottom_nets {vcc sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 j0 j1 j2 j3 k0 k1 k2 k3 mi out}
-set top_nets {vcp mi_gate vcc_gate ia_g ib_g oa0_g oa1_g oa2_g oa3_g ob0_g ob1_g ob2_g ob3_g}
+set bottom_nets {vcc sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 j0 j1 j2 j3 k0 k1 k2 k3 mi out nq}
+set top_nets {cg vcp mi_gate vcc_gate ia_g ib_g oa0_g oa1_g oa2_g oa3_g ob0_g ob1_g ob2_g ob3_g}
 foreach net [concat $bottom_nets $top_nets] {
     set track_width($net) 0.4
 }
@@ -172,7 +177,7 @@ foreach net $bottom_nets {
 set channel_bottom [expr {$y + 0.5}]
 
 set tallest 0
-foreach kind {segment switch cascode} {
+foreach kind {segment switch cascode p_copy} {
     set tallest [expr {max($tallest, $width($kind))}]
 }
 set y [expr {$tallest + 1.0}]
@@ -198,7 +203,7 @@ foreach entry $row {
     set index 0
     foreach net $strips {
         set strip_x [expr {$x + ($index - $fingers($kind) / 2.0) * $pitch($kind)}]
-        rect m1 [expr {$strip_x - 0.115}] [expr {$track_y($net) - 0.16}] [expr {$strip_x + 0.115}] 0.5
+        rect m1 [expr {$strip_x - 0.115}] [expr {$track_y($net) - 0.16}] [expr {$strip_x + 0.115}] [expr {min(0.5, $width($kind) - 0.1)}]
         via1_at $strip_x $track_y($net)
         lappend strip_span($net) $strip_x
         incr index
@@ -218,6 +223,13 @@ foreach entry $row {
     via1_at $x $track_y($net)
     lappend strip_span($net) $x
 }
+
+# Nets that leave the nwell for the follower below it drop in metal3.
+set cg_drop_x 2.0
+lappend strip_span(cg) $cg_drop_x
+set q_x [lindex [lsearch -inline -index 0 $row Q] 4]
+set nq_drop_x [expr {$q_x + $pitch(p_copy) / 2 + 1.0}]
+lappend strip_span(nq) $nq_drop_x
 
 # tracks, each as long as its connections
 set ring_left [expr {-$row_half - 2.0}]
@@ -303,9 +315,78 @@ foreach {x gate_y kind} [list $hv_x $park_y hv_sink $lv_x $vbn_y lv_sink] {
     via1_at $x $gate_y
 }
 
+# Cascode gate follower and its current copy, right of the keep-alive pair in the same
+# tap ring. Their gates sit on two tracks above them, their drains and sources on three
+# tracks below, and vss on the keep-alive's vss track.
+set copy1_x 19.0
+set copy2_x 25.0
+set follower_x 33.0
+set mi_drop_x 30.0
+set cg_land_x 35.5
+set vcc_drop_x 38.0
+set nq_land_x 41.0
+set fol_mi_y $park_y
+set fol_nq_y $vbn_y
+set fol_vcc_y [expr {$sink_top - $width(follower) - 1.2}]
+set fol_cg_y [expr {$fol_vcc_y - 0.9}]
+set fol_nq_low_y [expr {$fol_cg_y - 0.9}]
+foreach {name kind x} [list N1 hv_copy $copy1_x N2 hv_copy $copy2_x F follower $follower_x] {
+    getcell $cell($kind) child 0 0 parent ${x}um [expr {$sink_top - $width($kind) / 2 - $offset($kind)}]um
+    identify $name
+}
+set follower_strips [list \
+    [list [expr {$copy1_x - $pitch(hv_copy) / 2}] $fol_nq_low_y $width(hv_copy)] \
+    [list [expr {$copy1_x + $pitch(hv_copy) / 2}] $vss_y $width(hv_copy)] \
+    [list [expr {$copy2_x - $pitch(hv_copy) / 2}] $fol_cg_y $width(hv_copy)] \
+    [list [expr {$copy2_x + $pitch(hv_copy) / 2}] $vss_y $width(hv_copy)] \
+    [list [expr {$follower_x - $pitch(follower) / 2}] $fol_vcc_y $width(follower)] \
+    [list [expr {$follower_x + $pitch(follower) / 2}] $fol_cg_y $width(follower)]]
+foreach strip $follower_strips {
+    lassign $strip strip_x y height
+    rect m1 [expr {$strip_x - 0.115}] [expr {$y - 0.16}] [expr {$strip_x + 0.115}] [expr {$sink_top - $height + 0.1}]
+    via1_at $strip_x $y
+}
+foreach {x gate_y kind} [list $copy1_x $fol_nq_y hv_copy $copy2_x $fol_nq_y hv_copy $follower_x $fol_mi_y follower] {
+    set low [expr {$sink_top + $gate_low($kind)}]
+    set half [expr {min(0.2, $gate_half($kind))}]
+    rect m1 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$gate_y + 0.16}]
+    via1_at $x $gate_y
+}
+rect m2 [expr {$mi_drop_x - 0.3}] [expr {$fol_mi_y - 0.2}] [expr {$follower_x + 0.3}] [expr {$fol_mi_y + 0.2}]
+rect m2 [expr {$copy1_x - 0.3}] [expr {$fol_nq_y - 0.2}] [expr {$nq_land_x + 0.3}] [expr {$fol_nq_y + 0.2}]
+rect m2 [expr {$follower_x - $pitch(follower) / 2 - 0.3}] [expr {$fol_vcc_y - 0.2}] [expr {$vcc_drop_x + 0.3}] [expr {$fol_vcc_y + 0.2}]
+rect m2 [expr {$copy2_x - $pitch(hv_copy) / 2 - 0.3}] [expr {$fol_cg_y - 0.2}] [expr {$cg_land_x + 0.3}] [expr {$fol_cg_y + 0.2}]
+rect m2 [expr {$copy1_x - $pitch(hv_copy) / 2 - 0.3}] [expr {$fol_nq_low_y - 0.2}] [expr {$nq_land_x + 0.3}] [expr {$fol_nq_low_y + 0.2}]
+
+# metal3 drops and jogs from the row's channels, in x order mi, cg, vcc, nq so none cross
+set cg_jog_y [expr {$ring_bottom - 1.6}]
+set nq_jog_y [expr {$ring_bottom - 2.0}]
+set mi_jog_y [expr {$ring_bottom - 2.4}]
+proc m3_walk {points} {
+    set pairs {}
+    foreach {x y} $points {lappend pairs [list $x $y]}
+    for {set k 1} {$k < [llength $pairs]} {incr k} {
+        lassign [lindex $pairs [expr {$k - 1}]] x1 y1
+        lassign [lindex $pairs $k] x2 y2
+        rect m3 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    }
+}
+m3_walk [list $cg_drop_x $track_y(cg) $cg_drop_x $cg_jog_y $cg_land_x $cg_jog_y $cg_land_x $fol_cg_y]
+via2_at $cg_drop_x $track_y(cg)
+via2_at $cg_land_x $fol_cg_y
+m3_walk [list $mirror_x $mi_jog_y $mi_drop_x $mi_jog_y $mi_drop_x $fol_mi_y]
+via2_at $mi_drop_x $fol_mi_y
+m3_walk [list $vcc_drop_x $track_y(vcc) $vcc_drop_x $fol_vcc_y]
+via2_at $vcc_drop_x $track_y(vcc)
+via2_at $vcc_drop_x $fol_vcc_y
+m3_walk [list $nq_drop_x $track_y(nq) $nq_drop_x $nq_jog_y $nq_land_x $nq_jog_y $nq_land_x $fol_nq_low_y]
+via2_at $nq_drop_x $track_y(nq)
+via2_at $nq_land_x $fol_nq_y
+via2_at $nq_land_x $fol_nq_low_y
+
 set sink_left -7.0
-set sink_right 13.0
-set sink_bottom [expr {$sink_mi_y - 1.5}]
+set sink_right 45.0
+set sink_bottom [expr {min($sink_mi_y, $fol_nq_low_y) - 1.5}]
 set sink_ring_top [expr {$ring_bottom - 2.8}]
 tap_line psd psc $sink_left $sink_bottom $sink_right $sink_bottom
 tap_line psd psc $sink_left $sink_ring_top $sink_right $sink_ring_top
@@ -316,8 +397,8 @@ rect m2 [expr {$hv_x - 0.5}] [expr {$ka_y - 0.2}] [expr {$lv_x - $pitch(lv_sink)
 rect m2 [expr {$lv_x + $pitch(lv_sink) / 2 - 0.3}] [expr {$vss_y - 0.2}] [expr {$sink_right + 0.3}] [expr {$vss_y + 0.2}]
 via1_at $sink_right $vss_y
 rect m2 [expr {$hv_x - $pitch(hv_sink) / 2 - 0.3}] [expr {$sink_mi_y - 0.3}] [expr {$mirror_x + 0.3}] [expr {$sink_mi_y + 0.3}]
-rect m2 [expr {$hv_x - 0.3}] [expr {$park_y - 0.2}] [expr {$sink_right - 1.0}] [expr {$park_y + 0.2}]
-rect m2 [expr {$lv_x - 0.3}] [expr {$vbn_y - 0.2}] [expr {$sink_right - 1.0}] [expr {$vbn_y + 0.2}]
+rect m2 [expr {$hv_x - 0.3}] [expr {$park_y - 0.2}] 12.0 [expr {$park_y + 0.2}]
+rect m2 [expr {$lv_x - 0.3}] [expr {$vbn_y - 0.2}] 12.0 [expr {$vbn_y + 0.2}]
 rect m3 [expr {$mirror_x - 0.3}] [expr {$sink_mi_y - 0.3}] [expr {$mirror_x + 0.3}] [expr {$track_y(mi) + 0.3}]
 via2_at $mirror_x $sink_mi_y
 
@@ -327,8 +408,8 @@ set index 0
 foreach net $ports {
     incr index
     switch $net {
-        park {set spot [list [expr {$sink_right - 1.3}] $park_y metal2]}
-        vbn {set spot [list [expr {$sink_right - 1.3}] $vbn_y metal2]}
+        park {set spot [list 11.7 $park_y metal2]}
+        vbn {set spot [list 11.7 $vbn_y metal2]}
         vss {set spot [list [expr {$sink_right + 0.17}] [expr {$sink_bottom + 1.0}] metal1]}
         default {
             set span [lsort -real $strip_span($net)]
