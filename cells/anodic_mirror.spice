@@ -54,10 +54,13 @@ XCO3 out cg k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.
 * 0.7 V over which both halves' segment drains agree within 10 mV at every code.
 XF vcc mi cg vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ kit bin, 0.55 V shift at 1.6 uA
 
-* follower current, a copy of the vcp diode's unit current
+* follower current from a copy of the vcp diode's unit current
 XQ nq vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the vcp diode, 1.6 uA
 XN1 nq nq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, the sink stays saturated down to 0.5 V
-XN2 cg nq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XN1
+* The sink runs at eight times the copy so that cg follows the mirror gate down at the
+* start of a full-scale window. At 1.6 uA the cascode gates lagged and one anodic-first
+* pulse left 2.8 pC at ff_hot.
+XN2 cg nq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8:1 on XN1, about 13 uA
 
 * Keep-alive sink. Between anodic windows it holds the input half on its own diode at about
 * 3 uA instead of at vcc, so the mirror gate only moves between this level and its

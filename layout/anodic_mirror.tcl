@@ -17,6 +17,7 @@ set kinds {
     lv_sink  {nfet_01v8 2.4 8 1}
     follower {nfet_05v0_nvt 10 0.9 1}
     hv_copy  {nfet_g5v0d10v5 1 4 1}
+    hv_sink8 {nfet_g5v0d10v5 8 4 1}
     p_copy   {pfet_g5v0d10v5 0.42 4 1}
 }
 foreach {kind spec} $kinds {
@@ -330,15 +331,15 @@ set fol_nq_y $vbn_y
 set fol_vcc_y [expr {$sink_top - $width(follower) - 1.2}]
 set fol_cg_y [expr {$fol_vcc_y - 0.9}]
 set fol_nq_low_y [expr {$fol_cg_y - 0.9}]
-foreach {name kind x} [list N1 hv_copy $copy1_x N2 hv_copy $copy2_x F follower $follower_x] {
+foreach {name kind x} [list N1 hv_copy $copy1_x N2 hv_sink8 $copy2_x F follower $follower_x] {
     getcell $cell($kind) child 0 0 parent ${x}um [expr {$sink_top - $width($kind) / 2 - $offset($kind)}]um
     identify $name
 }
 set follower_strips [list \
     [list [expr {$copy1_x - $pitch(hv_copy) / 2}] $fol_nq_low_y $width(hv_copy)] \
     [list [expr {$copy1_x + $pitch(hv_copy) / 2}] $vss_y $width(hv_copy)] \
-    [list [expr {$copy2_x - $pitch(hv_copy) / 2}] $fol_cg_y $width(hv_copy)] \
-    [list [expr {$copy2_x + $pitch(hv_copy) / 2}] $vss_y $width(hv_copy)] \
+    [list [expr {$copy2_x - $pitch(hv_sink8) / 2}] $fol_cg_y $width(hv_sink8)] \
+    [list [expr {$copy2_x + $pitch(hv_sink8) / 2}] $vss_y $width(hv_sink8)] \
     [list [expr {$follower_x - $pitch(follower) / 2}] $fol_vcc_y $width(follower)] \
     [list [expr {$follower_x + $pitch(follower) / 2}] $fol_cg_y $width(follower)]]
 foreach strip $follower_strips {
@@ -346,7 +347,7 @@ foreach strip $follower_strips {
     rect m1 [expr {$strip_x - 0.115}] [expr {$y - 0.16}] [expr {$strip_x + 0.115}] [expr {$sink_top - $height + 0.1}]
     via1_at $strip_x $y
 }
-foreach {x gate_y kind} [list $copy1_x $fol_nq_y hv_copy $copy2_x $fol_nq_y hv_copy $follower_x $fol_mi_y follower] {
+foreach {x gate_y kind} [list $copy1_x $fol_nq_y hv_copy $copy2_x $fol_nq_y hv_sink8 $follower_x $fol_mi_y follower] {
     set low [expr {$sink_top + $gate_low($kind)}]
     set half [expr {min(0.2, $gate_half($kind))}]
     rect m1 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$gate_y + 0.16}]
@@ -355,7 +356,7 @@ foreach {x gate_y kind} [list $copy1_x $fol_nq_y hv_copy $copy2_x $fol_nq_y hv_c
 rect m2 [expr {$mi_drop_x - 0.3}] [expr {$fol_mi_y - 0.2}] [expr {$follower_x + 0.3}] [expr {$fol_mi_y + 0.2}]
 rect m2 [expr {$copy1_x - 0.3}] [expr {$fol_nq_y - 0.2}] [expr {$nq_land_x + 0.3}] [expr {$fol_nq_y + 0.2}]
 rect m2 [expr {$follower_x - $pitch(follower) / 2 - 0.3}] [expr {$fol_vcc_y - 0.2}] [expr {$vcc_drop_x + 0.3}] [expr {$fol_vcc_y + 0.2}]
-rect m2 [expr {$copy2_x - $pitch(hv_copy) / 2 - 0.3}] [expr {$fol_cg_y - 0.2}] [expr {$cg_land_x + 0.3}] [expr {$fol_cg_y + 0.2}]
+rect m2 [expr {$copy2_x - $pitch(hv_sink8) / 2 - 0.3}] [expr {$fol_cg_y - 0.2}] [expr {$cg_land_x + 0.3}] [expr {$fol_cg_y + 0.2}]
 rect m2 [expr {$copy1_x - $pitch(hv_copy) / 2 - 0.3}] [expr {$fol_nq_low_y - 0.2}] [expr {$nq_land_x + 0.3}] [expr {$fol_nq_low_y + 0.2}]
 
 # metal3 drops and jogs from the row's channels, in x order mi, cg, vcc, nq so none cross
