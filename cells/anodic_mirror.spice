@@ -37,7 +37,7 @@ XOB3 sb3 ob3_g k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd
 * and the lone output segment of the quarter mode sees the same drain voltage as the
 * input segments. We share them rather than give each switch its own, because the idle
 * cascode drains on mi and out moved charge_left by about 0.3 pC. Their gate cg sits a
-* fixed 0.55 V below the mirror gate (the follower below), not at the fixed vcp: at low
+* fixed 0.65 V below the mirror gate (the follower below), not at the fixed vcp: at low
 * codes the gate rises towards vcc and a fixed cascode gate let the input cascode fall
 * into triode, 0.16 V of drain split between the halves at ff_hot and code 1.
 XCI0 mi cg j0 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
@@ -50,9 +50,9 @@ XCO2 out cg k2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.
 XCO3 out cg k3 vcc sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1 ad=232 as=232 pd=1600.58 ps=1600.58 $ wide for a low Vov, so the segment drain moves least with the electrode
 
 * Cascode gate follower. A native device keeps the shift small although its source sits
-* 4 V above the substrate: 0.54 to 0.59 V over the corners, in the middle of the 0.3 to
-* 0.7 V over which both halves' segment drains agree within 10 mV at every code.
-XF vcc mi cg vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ kit bin, 0.55 V shift at 1.6 uA
+* 4 V above the substrate: about 0.65 V (0.63 to 0.68 V at ff_hot), inside the 0.3 to
+* 0.8 V over which both halves' segment drains agree within 16 mV at every code.
+XF vcc mi cg vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a kit bin, about 0.65 V of shift at 13 uA
 
 * follower current from a copy of the vcp diode's unit current
 XQ nq vcp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the vcp diode, 1.6 uA
