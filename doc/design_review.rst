@@ -25,6 +25,12 @@ The pulse modes answer cases 27 and 28, and cases 41 to 45 were found while buil
 Their figures come from `signoff sim` on the commits of that work, with the extracted dac_array
 and every other block schematic, unless a run is named.
 
+A review of the drawn output stage, the pair and the pulse modes on 6da4bda gave cases 48 to
+50, and a run of low codes at the hot corners gave cases 51 and 52. Cases 53 to 55 were found
+while answering them. Their figures come from `signoff sim` on the commits named, with
+dac_array, dac_cascode, bias, steer and anodic_mirror extracted and every other block
+schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -447,3 +453,71 @@ and every other block schematic, unless a run is named.
      - low
      - None yet. The charge is bounded and the return switch clears it after the pulse.
      - pair_dip_current row; dip_overshoot_pct printed by the pair_faults bench
+   * - 48
+     - Two channels on one bias at code 255, 10 mismatch samples: each channel's full scale
+       373.68 to 426.72 uA and the A/B ratio up to 9.39 % off (ss_cold, 6da4bda). ``m=8`` on
+       kit devices gave eight copies one device's draw, and each channel's copy rested on a
+       1:1 pfet_g5v0d10v5 mirror of 64 um2 a side.
+     - medium
+     - No ``m=`` is left on a kit device. reference_leg holds one 1225 um2 input segment on
+       its own cascode gate, and each gate_buffer two output segments into 16 units: full
+       scale 393.3 to 406.8 uA at every corner. The ratio reached 0.95 % on b12be5d and
+       1.38 % after the mirror follower moved the draws, so pair_ratio stays unmet.
+     - pair_full_scale and pair_ratio rows (10 samples, every corner); pair_ratio in
+       signoff/pending
+   * - 49
+     - Node D's bus in dac_cascode is one 0.4 um met2 bar at up to 400 uA, and one via1 (rated
+       0.29 mA) sits at the nd pin.
+     - low
+     - None yet. The metal holds with 2.8 times margin. The table of high-current nets from
+       the GDS comes with the rest of the drawn channel.
+     - high_current_nets in signoff/pending
+   * - 50
+     - The clock receiver made a whole-channel run take 69,046 Newton iterations against
+       19,444 with two inverters in its place (3.55 times), most of CI's growth to 450 CPU
+       minutes.
+     - medium
+     - A tri-state output with a keeper, timers precharged by clk_int and one mismatch timer:
+       46,866 iterations (2.41 times) on e769884, with every receiver and clock row met at the
+       corners run. Two inverters with the cell's 20 fF wire estimate alone take 1.29 times.
+       The DC benches simulate the output stage alone, and make pulse runs a 10 us pulse.
+     - cost table in the design failure notes; receiver_cost, ci_cpu_minutes and
+       ci_wall_minutes in signoff/pending
+   * - 51
+     - At code 1 the anodic mirror's input cascode on a fixed vcp fell into triode at ff_hot,
+       the halves worked 156 mV apart and the charge imbalance was 2.69 %.
+     - medium
+     - The cascode gates follow the mirror gate through a native follower: drain split at
+       most 11.1 mV and gain over codes 1 to 255 within 0.126 %, imbalance at codes 1 and 4
+       at most 0.324 % (093e351). charge_left_anodic_first at ff_hot went from 1.195 to
+       0.261 pC.
+     - mirror_gain_codes, mirror_drain_split and charge_imbalance_low_codes rows, every
+       corner; fault mirror_cascode_bias
+   * - 52
+     - The plan said that 10 pA into elec at 70 C leaves 1 pC over a 100 us phase. It leaves
+       1 fC, and one off output cascode alone carries 9.4 pA there.
+     - low
+     - The budget is 1 nA into elec at 70 C, 0.1 pC a phase.
+     - leakage_into_elec in signoff/pending, not built yet
+   * - 53
+     - The mirror follower's 13 uA sink slews 6,400 um2 of cascode gates at each window start,
+       so charge_left at ss_cold, code 255, went from 0.931 to 1.129 pC and the asymmetric
+       pulse at ff_hot from 0.902 to 1.013 pC, and standby rose from 11.7 to 29.2 uA.
+     - low
+     - None yet. A sink at full current only inside the anodic window is the next to try.
+     - charge_left, charge_left_anodic_first and charge_left_asymmetric rows, in
+       signoff/pending
+   * - 54
+     - With its copies cascoded at vcp, the pair's channel mirrors took the 0.12 V kick that
+       each anodic start gives vcp, and crosstalk read 0.138 %.
+     - medium
+     - The channel mirrors have their own decoupled cascode gate vcq: 0.067 to 0.074 %.
+     - crosstalk row, every corner
+   * - 55
+     - Each DC operating point of the whole channel took about 65 Newton iterations for latches
+       in the switch drive that only set gates to their rails (dnl 18.6 s a run at tt).
+     - low
+     - The DC linearity and compliance benches simulate the output stage with the switch
+       gates from the bench, kept identical to stim_channel by a test: 4.0 s a run, the same
+       figures.
+     - tests/test_output_stage.py; dnl, dnl_full and compliance benches

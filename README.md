@@ -42,7 +42,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | bias | cells/bias.spice | unit-current copies that set vcn, vdum and vcp, MIM decoupling |
 | steer | cells/steer.spice | M_dum, M_cat and M_ano switched 0/vcc, pfet_01v8_lvt dummy load, and a cascode at vcp on the mirror input that holds node D near mid-rail in the anodic phase |
 | dummy_gate | cells/dummy_gate.spice | M_dum's gate at vdum in standby and in the gap, pulled to vss while a steering switch conducts, so no current can flow from the dummy into the electrode pin |
-| anodic_mirror | cells/anodic_mirror.spice | low-voltage cascoded pfet_g5v0d10v5 mirror of eight 175/2 segments in halves A and B, each segment's drain switched to the input or the output side; four segments always form the input, and four (equal phase) or one (quarter phase) the output; the output switches cut the output outside the anodic window, and a 3 uA keep-alive sink parks the gate near the operating point |
+| anodic_mirror | cells/anodic_mirror.spice | cascoded pfet_g5v0d10v5 mirror of eight 175/2 segments, its cascode gates on a native follower about 0.65 V below the mirror gate so that both halves keep the same drain voltage at every code (vcp sets only the follower's current), in halves A and B, each segment's drain switched to the input or the output side; four segments always form the input, and four (equal phase) or one (quarter phase) the output; the output switches cut the output outside the anodic window, and a 3 uA keep-alive sink parks the gate near the operating point |
 | segment_select | cells/segment_select.spice | level-shifts the sequencer's swap, quarter and rot bits and makes the mirror's ten switch gates: the input half's input switches always on, the output half's output switches (all four, or the one that rot names) on only in the anodic window, everything cut while the supply guard holds |
 | return_switch | cells/return_switch.spice | about 10 kohm from elec to ret in standby only, so no charge builds up on the blocking capacitor |
 | nonoverlap | cells/nonoverlap.spice | keeps cat and ano exclusive, gives both steering switches the same delay, pulls M_dum's gate off one slow stage after a switch is driven and holds the switch until the gate is back, opens the anodic window (output cut closed, keep-alive off) before M_ano and closes it about 2 ns after, keeps the return switch off around every phase |
@@ -54,8 +54,8 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, two phases in the latched order, gap, tail and rest from latched width, gap, polarity and ratio, started by a rising edge of start, reset by rst_n or halt; the mirror's swap and rotation state, one for each ratio; clip from the comparators sampled in their phases, kept through halt until rst_n |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
 | stim_pair | cells/stim_pair.spice | two channels on one bias for multipolar steering, each with its own array, cascodes, steering, mirror, monitor and return (included by the two-channel benches) |
-| reference_leg | cells/reference_leg.spice | eight unit devices as a cascoded diode that hold the shared vbn of stim_pair |
-| gate_buffer | cells/gate_buffer.spice | a channel's own unit gate and cascode gate in stim_pair, copied from the shared bias through cascoded PMOS mirrors, with the single channel's MIM on both, so one channel's code steps never reach the other |
+| reference_leg | cells/reference_leg.spice | what the channels of stim_pair share: eight unit devices as a cascoded diode on vbn, an 8-unit copy of iref into one 1225 um2 input segment of the channel mirrors (vbp), and their own cascode gate vcq, kept off vcp |
+| gate_buffer | cells/gate_buffer.spice | a channel's own unit gate and cascode gate in stim_pair: two 1225 um2 output segments of the shared vbp mirror at twice iref into the array's eight reference units and a second eight-unit reference leg, and a copy into the channel's vcn stack, with the single channel's MIM on both, so one channel's code steps never reach the other and the channels match within 1 % |
 | stim_channel model | models/stim_channel.va | Verilog-A model of the analog top for OpenVAF, with its parameters taken from block benches at each corner |
 | sequencer flow | flow/ | the sequencer through the PDK's stock OpenROAD flow on sky130hd, slow and fast corners |
 

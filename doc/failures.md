@@ -191,3 +191,73 @@ With both channels' unit gates on one vbn (both reference legs on it, twice the 
 ## Drawing the output stage and the bias
 
 DRC: Magic's LU.3 (p-diffusion more than 15 um from an n-tap) on the mirror's 200 um cascode fingers, mended with an n-tap in every gap between devices; metal2 via enclosure at track ends; MIM plates too near unrelated metal3 (capm.11), mended by joining every plate on its wide side; metal1 patches short of their via pads; mcon and metal1 rules at generated guard-ring corners, mended with half-covered ring vias. LVS: a label on a generated subcell's metal left vss unlabelled in the top cell; the mirror's switches drawn 0.5 um low by an integer division, so their gates missed the contacts; a dummy segment's gate track without a via; the bypass diode's gate riser shorted vbn to vss on metal3; half of group 7's switch with its gate open. Extraction: the mirror's wiring (0.80 pF on mi, 0.43 pF on out against 100 fF estimates) moves the charge left by about +0.25 pC at every corner, so charge_left and charge_left_hot at ss_cold are now met (0.931 and 0.960 pC) and charge_left_anodic_first now misses at ff_hot code 1 (1.195 pC), from `signoff sim signoff/maastim.toml charge_left --corner ss_cold|ff_hot` on 69c92b3 with all five blocks extracted. The mirror's planted width fault changed only the schematic, which the extracted channel no longer simulates, so the fault now narrows the drawn segments as well. Two block decks printed no value at first, because each printed a vector after a second operating point had replaced the plot that held it; each now prints after its own operating point.
+
+## Clock receiver: four times the cost of its job in every whole-channel run
+
+A whole-channel run at tt (the channel bench at width 10, gap 2 and 50 us, with `rusage all` after the tran, five drawn blocks extracted) took 69,046 Newton iterations with the receiver of 6da4bda and 19,444 with two kit inverters in its place. What costs is the number of events the simulator must follow closely at each clock edge, not the number of devices: in the first 12 us, with the channel in standby and the clock running, two inverters took about 25 timepoints a half period and the same inverters with 20 fF on clk_int 35 to 38. Regenerative snaps (the Schmitt stage, a latch), loaded nodes that move within a nanosecond, precharge tails and timers that reach the rail in the middle of a period each cost 10 to 20 timepoints an edge. A deck of the receiver alone did not predict this (2.7 times two inverters there, 3.55 in the whole channel).
+
+The receiver now drives clk_int with a tri-state inverter of the Schmitt output and a weak keeper. The low timer enables the pull-up and the high timer the pull-down, so every clk_int edge still comes from an input edge, two stages after the pin. A short timer runs down only while clk_int and the input both sit at its level and is precharged once clk_int has left it, so an accepted edge keeps its enable until clk_int has switched, and the 50 fF edge stretchers and the long-L readers are gone. One mismatch timer, running down only while input and clk_int disagree, replaces the two long timers and sets the operating point and a clock stopped after a glitch. Runs as above on e769884, the ratio against two inverters:
+
+| Design | Timepoints | Rejected | Iterations | Analysis s | Ratio |
+|---|---|---|---|---|---|
+| Two kit inverters | 4,265 | 859 | 19,444 | 47.4 | 1.00 |
+| Two inverters with the cell's 20 fF wire estimate on clk_int | 5,903 | 1,392 | 25,065 | 71.5 | 1.29 |
+| Receiver of 6da4bda | 13,535 | 3,877 | 69,046 | 192.9 | 3.55 |
+| Attempt 1: timers precharged by clk_int and read by gates, NOR latch, one mismatch timer | 10,957 | 3,059 | 58,419 | 234.8 | 3.00 |
+| Attempt 2: tri-state output and keeper, half-unit timers | 7,875 | 1,822 | 46,199 | 192.6 | 2.38 |
+| As built (unit timers on 13 by 13 um MIM) | 9,380 | 2,571 | 46,866 | 245.5 | 2.41 |
+
+Analysis seconds were read on a loaded machine and are not comparable from row to row; iterations repeat exactly. Attempt 2 gave 6 wrong edges and a 0.044 us rising delay at ss_cold in clock_glitch_block, because its timers ran past the 0.45 us half period of the clock with 50 ns edges, so the timers went back to one unit on a larger MIM. Attempt 3, a short-L Schmitt stage and a stronger output stack, cut the first 12 us by 9 % but narrowed the hysteresis to 0.18 V with the falling threshold 15 mV below the clock_stop case at half of vdd, so it was not kept. A stronger or a slower precharge each cost 2.5 to 3 % more. The receiver's ratio of 2.41 against our own 1.3 stays in signoff/pending: the 20 fF wire estimate on clk_int, which the cell keeps until it is drawn, takes 1.29 of it with no receiver at all.
+
+## Two channels of a pair 9 % apart
+
+stim_pair at code 255 with 10 mismatch samples gave each channel's full scale 373.68 to 426.72 uA and the A/B ratio up to 9.39 % off at ss_cold (`signoff sim signoff/maastim.toml pair_match --corner C` on 6da4bda). gate_buffer and reference_leg wrote `m=8` on kit devices, which gives eight copies one draw of one device's mismatch, and the channel copy rested on a 1:1 pfet_g5v0d10v5 mirror of 64 um2 a side. Every kit device is now repeated where the count matters (no `m=` is left on a kit device in cells/). reference_leg holds what the channels share: the reference units, an 8-unit copy of iref and one 1225 um2 input segment of the channel mirrors on its own cascode gate vcq. Each gate_buffer has two output segments of the same size at twice iref into the array's own eight reference units and a second eight-unit reference leg, so the ratio rests on 16 units a channel and 2,450 um2 of PMOS. Attempts, at tt unless said:
+
+1. Two segments cascoded at vcp: ratio 0.85, 0.89 and 0.80 % at the three corners, but crosstalk 0.138 %, because the anodic mirrors kick vcp by about 0.12 V at each anodic start. The channel mirrors now have their own decoupled vcq.
+2. Three segments and 24 units a channel: cathodic 0.53 %, anodic 1.64 % (sample 9).
+3. As built on b12be5d: full scale 393.50 to 405.55 uA and the ratio within 0.95 % at every corner. On 30 other seeds (`--samples 30 --seed 1000`, tt) one sample read 1.23 % anodic.
+4. Two input segments: crosstalk 0.060 %, anodic ratio 2.02 %.
+
+The anodic ratio is limited by the two channels' own anodic mirrors, whose gain spreads 0.27 to 0.45 % a channel. Any change to devices ahead of the mirrors in the netlist moves the draws, and after the mirror's follower (below) was merged the same bench gave 1.326 % at tt sample 9, so pair_ratio stands in signoff/pending with that figure. Meeting 1 % with margin needs each anodic mirror at about 0.2 %, about three times its area. Crosstalk rose from 0.051 to 0.071 % at tt (0.067 and 0.074 % at ss_cold and ff_hot), within its 0.1 % row, because a 0.54 mV kick on the shared vbn now reaches the slower shared vbp with its 6,125 um2 of gates.
+
+## Anodic mirror: its halves 0.16 V apart at code 1
+
+At code 1 the mirror's gate rises towards vcc, and with its cascodes on a fixed vcp the input cascode fell into triode at ff_hot: the input segments' drains sat at 4.754 V and the output segments' at 4.598 V, and the mirror's gain at code 1 was 2.09 % off its gain at the other codes (mirror_codes bench, ff_hot, 6da4bda), with a code-1 charge imbalance of 2.69 %. No fixed vcp serves every corner (a sweep needed at most 1.5 V below vcc at ff_hot and at least 1.5 V at ss_cold). The cascode gates now sit on a native nfet_05v0_nvt follower about 0.65 V below the mirror gate, fed by a pfet copy of the vcp diode and an nfet_g5v0d10v5 sink, and vcp sets only the follower's current.
+
+With the sink at 1.6 uA (b9bfe68) the cascode gates, 6,400 um2 of them, lagged at a full-scale window start: 3.08 pC left anodic-first at code 255, ff_hot, and 0.373 us of settling at tt. The sink now carries about 13 uA, which gives, on 093e351 with nominal devices:
+
+| Row | tt | ss_cold | ff_hot | 6da4bda (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| mirror_gain_codes (%) | 0.087 | 0.069 | 0.126 | 0.170 / 0.089 / 2.09 |
+| mirror_drain_split (mV) | 7.5 | 5.4 | 11.1 | 13.8 / 6.8 / 156 |
+| charge imbalance at code 1 (%) | 0.148 | 0.025 | 0.324 | 0.42 / 0.22 / 2.69 |
+| charge imbalance at code 4 (%) | 0.063 | 0.020 | 0.139 | not run |
+
+charge_left_anodic_first at ff_hot went from 1.195 to 0.261 pC at code 1, so its miss had the same cause. The follower costs standby current: 29.2 uA at tt against 11.7 before, within the specification's 40 uA but over the plan's 15 uA target, and stim_pair carries it twice. Settling at tt went from 0.0565 to 0.0955 us. charge_left_asymmetric now misses at ff_hot (1.013 pC at code 255, cathodic first, against 0.902 pC before): the larger sink brought it from 1.143 to 0.951 pC on the schematic, and a sink of 16 times would take standby past 40 uA. A sink at full current only inside the anodic window is the next thing to try. The planted fault mirror_cascode_bias fed vcn to the mirror's vcp pin, which now only moves the follower's current and leaves output_flatness at 0.035 %. It now gives the output cascodes the fixed vcp in the schematic and in the layout, and the mirror_drain_split row reads 331 mV at tt with it.
+
+## DC benches paid for the switch drive at every operating point
+
+Every operating point of the dnl bench took about 65 Newton iterations, because the level shifters, the nonoverlap block and segment_select hold latches that Newton must settle from its guess at each point, although at DC they only set the switch gates to their rails. One dnl run took 18.6 s of ngspice at tt (`signoff sim signoff/maastim.toml dnl --corner tt` on 6da4bda, five drawn blocks extracted), and 91 runs of it are in CI. The DC linearity and compliance benches now simulate benches/output_stage.inc: bias, array, cascodes, steering, dummy gate, anodic mirror and return switch, wired as in stim_channel (a test compares the instance lines), with the switch gates driven from the bench at the levels that the drive gives in each phase. The monitor's and the watch's inputs on these nets are gates and draw no DC current. Old and new at tt, nominal devices, on a757b5a's parent circuit:
+
+| Bench | Figure | Whole channel | Output stage | ngspice s a run, whole / stage |
+|---|---|---|---|---|
+| dnl | dnl_lsb | 0.00029237 to 0.0014392 | 0.00029236 to 0.0014391 | 18.6 / 4.0 |
+| dnl | inl_lsb | 0.00027815 to 0.016644 | 0.00027812 to 0.016724 | |
+| dnl_full | inl_lsb | 0.00031278 to 0.0099886 | 0.00031277 to 0.0099627 | about 135 / 16 |
+| dnl_full | carry_method_lsb | 0.0000034555 to 0.0016593 | 0.0000034657 to 0.0023428 | |
+| compliance | flatness_pct (vcc 4.5) | 0.0058919 to 0.032646 | 0.0058919 to 0.032646 | about 85 / 5 |
+
+The full sweep's currents agree within 1e-5 of each other at every code in both phases. The compliance sweep also serves the model bench's wide comparison.
+
+## Whole-channel benches longer than their figures need
+
+The channel and code_step benches waited 20 us in standby before start, and the channel bench ran 10 us past its tail. Both now start at 5.2 us and stop 2.5 us after the tail cycle, as the clip bench does. The channel bench keeps the specification's pulse (code 255, 100 us phases, 10 us gap), and `make pulse` runs the same deck at 10 us phases and a 2 us gap, with the deck writing its code, width and gap for the measurement and the plot. At tt on the merged circuit of this change (114db22's parent tree, five drawn blocks extracted):
+
+| Bench | Figure | Before | After | CPU s of the whole `signoff sim`, before / after |
+|---|---|---|---|---|
+| channel | charge_error_signed_cat_pct | -0.056187 | -0.056868 | 719 / 629 |
+| channel | charge_error_signed_ano_pct | -0.046842 | -0.046464 | |
+| code_step | settle_us, longest (receiver of 6da4bda) | 0.057227 | 0.057452 | 323 / 247 |
+| make pulse (10 us phases) | charge_error_signed_cat_pct / ano | | -0.041335 / -0.048399 | 1,000 or more / 156 |
+
+halt and clip stay 0 in both channel runs. Each `signoff sim` includes about 30 s of extracting the drawn blocks.
