@@ -225,7 +225,7 @@ With schematic blocks on dde387c and 772270f the crosstalk read 0.0547 % at ss_c
 
 ## Known limitations
 
-The charge that one full-scale pulse with equal phases leaves on the blocking capacitor is just outside our own 1 pC aim at ss_cold, with either phase first and at 70 C (charge_left, charge_left_hot and charge_left_anodic_first rows, listed in signoff/pending; 1 pC is 0.025 % of a full-scale 10 us phase). The mirror's gate moves between its keep-alive level and its operating point at each anodic window, and the charge of that step never reaches the output. Wider mirror cascodes brought the ff_hot figure and the asymmetric pulse within the aim and moved ss_cold about 0.17 pC further out. The attempts are in the design failure notes.
+The charge that one pulse leaves on the blocking capacitor is just outside our own 1 pC aim in three cases: a full-scale pulse with equal phases at ss_cold, in either order, and the asymmetric pulse at ff_hot (charge_left, charge_left_anodic_first and charge_left_asymmetric rows, listed in signoff/pending; 1 pC is 0.025 % of a full-scale 10 us phase). The anodic mirror's cascode gates now follow the mirror gate through a native follower, so both halves keep the same drain voltage at every code and the mirror's gain at code 1 matches its gain at full scale (mirror_gain_codes and mirror_drain_split rows). That mended the anodic-first miss at code 1, but the follower's sink slews 6,400 um2 of cascode gates at each window start, which moved these three figures out by 0.1 to 0.2 pC and standby current from 11.7 to 29.2 uA, within the 40 uA limit. The two channels of stim_pair match within 1 % in the cathodic phase but not always in the anodic one (pair_ratio, 1.38 % in the worst of 10 samples), because each channel's own anodic mirror has 0.27 to 0.45 % of gain spread. The attempts are in the design failure notes.
 
 CI takes more time than our own budgets of 120 CPU minutes and 30 minutes of wall time on eight cores: 450 CPU minutes and 67.5 minutes of wall time in the run above. The clock receiver, which every whole-channel bench simulates, switches several internal nodes at each clock edge (channel 1294 to 1404 s a run), the pulse modes added about 80 CPU minutes of rows (asymmetric pulse, charge left in every order, the segment gains, the swapped charge balance and the model's wider comparisons), and benches whose circuit did not change ran 1.3 to 2 times as long as in the CI run of 7d520c1 on the same eight cores. `make pulse` now runs beside `make test`. The attempts are in the design failure notes, and both items stand in signoff/pending.
 

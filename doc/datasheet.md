@@ -121,7 +121,7 @@ The sequencer trades the halves from one pulse to the next, so the mirror's mism
 
 **Code during a pulse.** The code pins switch the array directly and are not latched. Change the code only in standby, at the latest together with start: the three lead-in cycles give the bias time to settle (the code_step_settling row). A code changed during a phase changes the current in that phase at once, and the two phases then no longer carry equal charge.
 
-**Clock input.** clk goes through the clock receiver, whose output clk_int is the only clock of the sequencer and of the clock watch. Its Schmitt input switches at about 0.61 and 0.36 of vdd (1.095 and 0.645 V at tt, with 0.45 V of hysteresis, in the clock_receiver bench of the CI run named under Electrical characteristics), so a pin held at any steady level gives a steady logic level, and it draws under 1 uA with the pin at either rail. clk_int takes each clk edge a few ns late (receiver_delay rows), but only when the level before that edge lasted the filter time, about 0.2 us at tt (a unit current into 250 fF, read near half of vdd). A high pulse or a low notch shorter than 100 ns therefore makes no clk_int edge. Such a glitch coming after the filter time can move the next clk_int edge earlier, to the glitch, which changes no count. A clock held at one level for about 2 us brings clk_int to that level, which also sets it at power-up.
+**Clock input.** clk goes through the clock receiver, whose output clk_int is the only clock of the sequencer and of the clock watch. Its Schmitt input switches at about 0.61 and 0.36 of vdd (1.095 and 0.645 V at tt, with 0.45 V of hysteresis, in the clock_receiver bench of the CI run named under Electrical characteristics), so a pin held at any steady level gives a steady logic level, and it draws under 1 uA with the pin at either rail. clk_int takes each clk edge a few ns late (receiver_delay rows), but only when the level before that edge lasted the filter time, about 0.2 us at tt (a unit current into about 340 fF, read near 1 V). A high pulse or a low notch shorter than 100 ns therefore makes no clk_int edge. Such a glitch coming after the filter time can move the next clk_int edge earlier, to the glitch, which changes no count. A pin that stays at a level other than clk_int's for about 2 us brings clk_int to that level (a tenth of the unit current into a third timer), which also sets it at power-up and after a glitch on a stopped clock.
 
 **What still moves a phase by one cycle.** A missing clock edge, a glitch longer than the filter time, or a glitch of width w that starts a time t after a clock edge with t shorter than the filter time T and leaves less than T of the half period after it (t + w + T over about 0.45 us), adds or drops one clock cycle. The phase is then one cycle long or short at the programmed current, which at full scale is 0.4 nC (0.4 mV on 1 uF), and the return switch clears it after the pulse. Neither halt nor clip reports it.
 
@@ -269,7 +269,7 @@ The DAC array is drawn in common centroid, with a ring of dummy units. The map s
 
 ![dac_array as drawn, with its group map](dac_array_layout.png)
 
-The anodic mirror's sixteen segment halves sit in one row, each segment's two halves mirror-symmetric about the centre so that every segment alone (the quarter phase's output) has its centroid there, with a dummy segment at each end, the segment switches beside them and the cascodes outside. One nwell at vcc holds every PMOS, and the keep-alive pair sits in the substrate below it.
+The anodic mirror's sixteen segment halves sit in one row, each segment's two halves mirror-symmetric about the centre so that every segment alone (the quarter phase's output) has its centroid there, with a dummy segment at each end, the segment switches beside them and the cascodes outside. One nwell at vcc holds the PMOS, and the keep-alive pair sits in the substrate below it. The cascode-gate follower's pfet copy of the vcp diode sits at the right end of the row, outside the symmetric part, and its three NMOS sit inside the keep-alive's tap ring.
 
 ![anodic_mirror as drawn](anodic_mirror_layout.png)
 
@@ -291,7 +291,7 @@ The steering pair has M_cat and M_ano mirrored about one node D line, M_dum abov
 | Block | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | dac_array | 118.9 | 99.7 | 11853 |
-| anodic_mirror | 195.3 | 250.3 | 48893 |
+| anodic_mirror | 201.9 | 259.2 | 52338 |
 | bias | 188.9 | 166.2 | 31400 |
 | dac_cascode | 88.9 | 40.7 | 3614 |
 | steer | 11.6 | 113.2 | 1307 |
@@ -305,6 +305,6 @@ The sequencer is synthesised and routed by the PDK's stock OpenROAD flow on sky1
 
 ## Known limitations
 
-The charge that one full-scale pulse with equal phases leaves on the blocking capacitor is just outside our own 1 pC aim at ss_cold, in either order and at 70 C (charge_left, charge_left_hot and charge_left_anodic_first rows, figures in the table above; 1 pC is 0.025 % of a full-scale 10 us phase). The asymmetric pulse is within it at every corner. These rows are listed as unmet, and the attempts to close them are in the design failure notes.
+The charge that one pulse leaves on the blocking capacitor is just outside our own 1 pC aim for a full-scale pulse with equal phases at ss_cold, in either order, and for the asymmetric pulse at ff_hot (charge_left, charge_left_anodic_first and charge_left_asymmetric rows, figures in the table above; 1 pC is 0.025 % of a full-scale 10 us phase). The anodic mirror's cascode-gate follower, which keeps the mirror's gain the same at every code, slews its gates at each window start, and that moved these figures out by 0.1 to 0.2 pC. In stim_pair the two channels' anodic currents can differ by more than 1 % (pair_ratio row), set by each channel's own anodic mirror. These rows are listed as unmet, and the attempts to close them are in the design failure notes.
 
 A clock stopped during the rest after a pulse asserts halt although no switch conducts, because busy is still high. rst_n clears it.
