@@ -264,4 +264,4 @@ halt and clip stay 0 in both channel runs. Each `signoff sim` includes about 30 
 
 ## CI time after the receiver and the output-stage benches
 
-The CI run of 3a52169 took 22081 CPU seconds (368 minutes) and 3186 s of wall time on eight cores, against 27001 s on a12c7fd, our own aim of 120 minutes and the limit of 180 (per-bench seconds in the README's bench time table). The DC benches' move to the output stage saved about 2,300 s (dnl 2193 to 362 s, compliance 265 to 27 s, the model bench 578 to 267 s and its planted fault 842 to 432 s), `make pulse` went from about 1,400 to 156 s, and the clock receiver's redesign and the shorter lead-ins took the channel bench from 1294 to 1404 s a run to 778 to 849 s and clock_glitch from 853 to 897 s to 633 to 667 s. The pulse modes' rows, the pair's match and the mirror's low-code rows now cost about 6,500 s, and the whole-channel benches 9,268 s, 43 % of the run. What is left is the cost of a transistor-level channel of about a thousand devices at every Newton iteration (3.5 ms an iteration at tt, 75 % of it in device load) and of the receiver's events at each clock edge. The next steps are the receiver's last factor of two, which needs its output's wire load known from layout, and whole-channel benches that share one run where their figures allow it. Both figures stay in signoff/pending.
+The CI run of 3a52169 took 22081 CPU seconds (368 minutes) and 3186 s of wall time on eight cores, against 27001 s on a12c7fd, our own aim of 120 minutes and the limit of 180 (per-bench seconds in the README's bench time table). The DC benches' move to the output stage saved about 2,300 s (dnl 2193 to 362 s, compliance 265 to 27 s, the model bench 578 to 267 s and its planted fault 842 to 432 s), `make pulse` went from one channel run (1294 to 1404 s on a12c7fd) to 156 CPU s measured alone at 10 us phases, and the clock receiver's redesign and the shorter lead-ins took the channel bench from 1294 to 1404 s a run to 778 to 849 s and clock_glitch from 853 to 897 s to 633 to 667 s. The whole-channel benches took 9,268 s, 43 % of the run, and charge_left (2,484 s for 45 runs), compliance_monitor (2,403 s for 66), charge_balance (1,538 s for 60) and asymmetric (1,307 s for 66) are the largest of the rest. What is left is the cost of a transistor-level channel of about a thousand devices at every Newton iteration (3.5 ms an iteration in a compliance_monitor run at tt, three quarters of it in matrix load) and of the receiver's events at each clock edge. The next steps are the receiver's last factor of two, which needs its output's wire load known from layout, and whole-channel benches that share one run where their figures allow it. Both figures stay in signoff/pending.
