@@ -80,7 +80,7 @@ def pulse(spec, label, path):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("electrode current (uA)")
     title = (f"One pulse, code {int(shape['code'])}, {number(shape['width_us'])} us phases, "
-             f"{number(shape['gap_us'])} us gap\n(tt, {extracted_blocks(folder)}, {label})")
+             f"{number(shape['gap_us'])} us gap\n(tt, {extracted_blocks(folder)},\n{label})")
     finish(figure, axis, title, path)
 
 
@@ -130,7 +130,7 @@ def dnl_inl(spec, label, path):
     lower.set_xlabel("code")
     upper.legend(fontsize=8)
     lower.grid(True, linewidth=0.3)
-    finish(figure, upper, f"Full code sweep, nominal devices\n(tt, {extracted_blocks(folder)}, {label})", path)
+    finish(figure, upper, f"Full code sweep, nominal devices\n(tt, {extracted_blocks(folder)},\n{label})", path)
 
 
 def compliance(spec, label, path):
@@ -145,7 +145,7 @@ def compliance(spec, label, path):
     axis.set_ylabel("current from mid-rail (%)")
     axis.legend(fontsize=8)
     finish(figure, axis, f"Output current against electrode voltage, code 255, vcc 4.5 V\n"
-           f"(tt, {extracted_blocks(folder)}, {label})", path)
+           f"(tt, {extracted_blocks(folder)},\n{label})", path)
 
 
 def settling_edge(spec, label, path):
@@ -162,7 +162,7 @@ def settling_edge(spec, label, path):
         axis.axhline(level, color="0.5", linewidth=0.6, linestyle="--")
     axis.set_xlabel("time after the cathodic enable (us)")
     axis.set_ylabel("sink current (uA)")
-    finish(figure, axis, f"Cathodic rising edge, code 255\n(tt, {extracted_blocks(folder)}, {label})", path)
+    finish(figure, axis, f"Cathodic rising edge, code 255\n(tt, {extracted_blocks(folder)},\n{label})", path)
 
 
 CURVES = {"pulse": pulse, "dnl_inl": dnl_inl, "compliance": compliance,
