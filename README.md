@@ -49,7 +49,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing of one pulse, appli
 | level_shifter | cells/level_shifter.spice | 0/vdd to 0/vcc, four instances, forced low by hold |
 | supply_guard | cells/supply_guard.spice | holds every shifter low until vdd is valid |
 | clock_watch | cells/clock_watch.spice | missing-clock detector on clk_int: two timing capacitors restarted by every clock edge, a sink of a tenth of a unit current, halt latched about 4.5 us after the last edge while busy, cleared by rst_n |
-| clock_receiver | cells/clock_receiver.spice | Schmitt input and glitch filter: every clk_int edge is taken from an input edge, and only when the level before it lasted about 0.2 us (two short timers on the unit current); two long timers bring clk_int to a level held about 2 us (power-up, stopped clock); the only clock of the sequencer and of clock_watch |
+| clock_receiver | cells/clock_receiver.spice | Schmitt input and glitch filter: clk_int is a tri-state inverter of the Schmitt output with a weak keeper, its pull-up enabled by the low timer and its pull-down by the high timer, so every clk_int edge is taken from an input edge, and only when the level before it lasted about 0.2 us (each timer a unit current into a MIM, precharged once clk_int has left its level); a third timer brings clk_int to an input level that has disagreed with it for about 2 us (power-up, a stopped clock); the only clock of the sequencer and of clock_watch |
 | compliance_monitor | cells/compliance_monitor.spice | one comparator for each phase, on only in that phase, its enables at vcc level: node D against a copy of M_dum's conduction point, and the electrode against a level below vcc from vcp, flags over_cat and over_ano. The anodic comparator is enabled at vcc level, so a vdd sag to 1.2 V at the start of its phase does not raise over_ano |
 | phase_sequencer | rtl/phase_sequencer.sv | lead-in, two phases in the latched order, gap, tail and rest from latched width, gap, polarity and ratio, started by a rising edge of start, reset by rst_n or halt; the mirror's swap and rotation state, one for each ratio; clip from the comparators sampled in their phases, kept through halt until rst_n |
 | stim_channel | cells/stim_channel.spice | analog top that wires the blocks (included by the benches) |
