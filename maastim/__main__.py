@@ -48,13 +48,6 @@ def build_parser() -> argparse.ArgumentParser:
     )
     for name in BENCHES:
         command = commands.add_parser(name, parents=[common])
-        if name == "channel":
-            command.add_argument(
-                "--code", type=int, help="DAC code, 1..255 (default: the deck's pulse.txt)"
-            )
-            command.add_argument(
-                "--width-us", type=float, help="phase width in us (default: the deck's pulse.txt)"
-            )
         if name == "charge_left":
             command.add_argument(
                 "--capacitance-uf", type=float, required=True,
@@ -76,14 +69,7 @@ def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
         folder = run_folder(args.dir)
-        if args.bench == "channel":
-            code, width_us = args.code, args.width_us
-            if code is None or width_us is None:
-                pulse = benches.read_pulse(folder)
-                code = int(pulse["code"]) if code is None else code
-                width_us = pulse["width_us"] if width_us is None else width_us
-            figures = benches.channel(folder, code, width_us)
-        elif args.bench == "charge_left":
+        if args.bench == "charge_left":
             figures = benches.charge_left(folder, args.capacitance_uf)
         else:
             figures = BENCHES[args.bench](folder)

@@ -222,8 +222,9 @@ def read_pulse(folder: Path) -> dict[str, float]:
     return values
 
 
-def channel(folder: Path, code: int, width_us: float) -> Figures:
-    programmed = measure.programmed_charge(code, width_us * US)
+def channel(folder: Path) -> Figures:
+    pulse = read_pulse(folder)
+    programmed = measure.programmed_charge(int(pulse["code"]), pulse["width_us"] * US)
     table = read_table(folder / "channel.dat", ["time", "isense", "cat", "ano", "idd", "icc"])
     time = table["time"]
     edges = measure.phase_edges(time, table["cat"], table["ano"])

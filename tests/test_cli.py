@@ -264,36 +264,41 @@ def channel_expected(cat_error, ano_error):
     return expected
 
 
+def write_channel_run(folder, code=255, width_us=100.0, cat_error=-2.0, ano_error=1.5, pulse=None):
+    time, isense, cat, ano, idd, icc = channel_case(code, width_us * US, cat_error, ano_error)
+    write_wrdata(
+        folder / "channel.dat",
+        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
+    )
+    if pulse is None:
+        pulse = f"code {code}\nwidth_us {width_us:e}\ngap_us 10\n"
+    (folder / "pulse.txt").write_text(pulse)
+
+
 @pytest.mark.parametrize(
     "code, width_us, cat_error, ano_error",
     [(255, 100.0, -2.0, 1.5), (77, 50.0, 2.5, -1.0)],
 )
 def test_channel(tmp_path, code, width_us, cat_error, ano_error):
-    time, isense, cat, ano, idd, icc = channel_case(code, width_us * US, cat_error, ano_error)
-    write_wrdata(
-        tmp_path / "channel.dat",
-        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
-    )
-    result = run("channel", tmp_path, "--code", str(code), "--width-us", str(width_us))
-    check(result, channel_expected(cat_error, ano_error), abs=1e-6)
+    write_channel_run(tmp_path, code, width_us, cat_error, ano_error)
+    check(run("channel", tmp_path), channel_expected(cat_error, ano_error), abs=1e-6)
 
 
 @pytest.mark.parametrize(
-    "options",
-    [["--code", "256", "--width-us", "100"], ["--code", "0", "--width-us", "100"],
-     ["--code", "255", "--width-us", "-5"]],
+    "pulse",
+    ["code 256\nwidth_us 100\ngap_us 10\n", "code 0\nwidth_us 100\ngap_us 10\n",
+     "code 255\nwidth_us -5\ngap_us 10\n", "code 77\nwidth_us 10\n",
+     "code 77\nwidth_us ten\ngap_us 2\n", "code 77\nwidth_us 10\ngap_us 2\nextra 1\n"],
 )
-def test_channel_rejects_bad_options(tmp_path, options):
-    time, isense, cat, ano, idd, icc = channel_case()
-    write_wrdata(
-        tmp_path / "channel.dat",
-        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
-    )
-    assert_failed(run("channel", tmp_path, *options))
+def test_channel_rejects_bad_pulse_file(tmp_path, pulse):
+    write_channel_run(tmp_path, pulse=pulse)
+    assert_failed(run("channel", tmp_path))
 
 
-def test_channel_requires_code(tmp_path):
-    result = run("channel", tmp_path, "--width-us", "100")
+def test_channel_requires_pulse_file(tmp_path):
+    write_channel_run(tmp_path)
+    (tmp_path / "pulse.txt").unlink()
+    result = run("channel", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
@@ -301,7 +306,8 @@ def test_channel_requires_code(tmp_path):
 def test_channel_rejects_missing_supply_column(tmp_path):
     time, isense, cat, ano, idd, _ = channel_case()
     write_wrdata(tmp_path / "channel.dat", {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd})
-    assert_failed(run("channel", tmp_path, "--code", "255", "--width-us", "100"))
+    (tmp_path / "pulse.txt").write_text("code 255\nwidth_us 100\ngap_us 10\n")
+    assert_failed(run("channel", tmp_path))
 
 
 # Start-up
@@ -456,26 +462,3 @@ def test_clock_glitch_rejects_bad_data(tmp_path, fault):
         lines[500] = lines[500].replace("e-", "q-", 1)
         path.write_text("\n".join(lines) + "\n")
     assert_failed(run("clock_glitch", tmp_path))
-
-
-def test_channel_reads_pulse_file(tmp_path):
-    time, isense, cat, ano, idd, icc = channel_case(77, 50.0 * US, 2.5, -1.0)
-    write_wrdata(
-        tmp_path / "channel.dat",
-        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
-    )
-    (tmp_path / "pulse.txt").write_text("code 77\nwidth_us 5.000000e+01\ngap_us 10\n")
-    result = run("channel", tmp_path)
-    check(result, channel_expected(2.5, -1.0), abs=1e-6)
-
-
-@pytest.mark.parametrize("text", ["code 77\nwidth_us 10\n", "code 300\nwidth_us 10\ngap_us 2\n",
-                                  "code 77\nwidth_us ten\ngap_us 2\n"])
-def test_channel_rejects_bad_pulse_file(tmp_path, text):
-    time, isense, cat, ano, idd, icc = channel_case()
-    write_wrdata(
-        tmp_path / "channel.dat",
-        {"time": time, "isense": isense, "cat": cat, "ano": ano, "idd": idd, "icc": icc},
-    )
-    (tmp_path / "pulse.txt").write_text(text)
-    assert_failed(run("channel", tmp_path))
