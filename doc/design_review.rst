@@ -8,7 +8,7 @@ the shortest simulation that shows them (one bench at tt, with the fix taken out
 copy). Figures without a named run come from the CI run of commit bb4b5de, on the schematic.
 
 A review of the circuit as built gave cases 15 to 17. Cases 18 to 20 were found while mending
-15 and drawing the array. Case 21 comes from the corner crossings (see Corner crossings) and
+15 and drawing the array. Case 21 comes from the corner crossings (make crossings on b93440c) and
 case 22 from the third attempt to mend it.
 
 A run of the whole channel under single faults and mode changes gave cases 23 to 26, and a
@@ -189,7 +189,7 @@ schematic.
    * - 21
      - At the crossings charge_left missed 1 pC at code 255: 2.17 pC at ss, 70 C, 4.23 pC at fs,
        70 C (both anodic surplus) and -1.08 pC at sf, 0 C, all at vdd 1.62 V and vcc 4.5 V.
-       Every other row held at all nine crossings (see Corner crossings). At 70 C and the bottom
+       Every other row held at all nine crossings (make crossings on b93440c). At 70 C and the bottom
        of the compliance range M_dum, whose gate is fixed, passes about 0.4 uA into node D in
        the cathodic phase.
      - low
@@ -275,8 +275,9 @@ schematic.
        equal phases and a count of eight for the quarter phase, each kept apart. In the
        mirror_segments bench of the CI run of a12c7fd (30 samples) the pair and rotation
        errors are at most 0.072 % at every corner, mostly the mirror's common gain of about
-       1.0005, while single assignments reach 1.23 % (equal) and 2.17 % (quarter). A single
-       asymmetric pulse reads at most 1.48 % with 10 samples a corner.
+       1.0005, while single assignments reach 1.23 % (equal) and 2.17 % (quarter). The first
+       asymmetric pulse after rst_n or halt (quarter output on segment 0) reads at most 1.48 %
+       with 10 samples a corner.
      - mirror_pair_error and mirror_rotation_error rows (30 samples, codes 77 and 255, every
        corner); asymmetric_imbalance row (10 samples, both orders); charge_imbalance_swapped
        row; sequencer bench cases with the ratio alternating pulse by pulse and the

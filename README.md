@@ -141,7 +141,7 @@ Figures from the CI run of commit 3a52169, the same table as the datasheet's ele
 | Charge left by one pulse as in charge_left with the anodic phase first | at most 1 | 0.06423 to 0.445 | 1.164 | ss_cold code=255 polarity=1 | pC | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | unmet |
 | Charge left by one asymmetric pulse, 10 us full cathodic phase, 2 us gap and a 40 us quarter anodic phase, either order, return switch open, nominal devices | at most 1 | 0.2878 to 0.5447 | 1.012 | ff_hot code=255 polarity=0 ratio=1 | pC | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | unmet |
 | Settled quarter anodic current against the full cathodic current of the asymmetric pulse, against 0.25, nominal devices | at most 1 | 0.02463 to 0.02903 | 0.04503 | ff_hot code=255 polarity=0 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
-| Cathodic against anodic charge of the asymmetric pulse (code 77, 25 us full cathodic phase, 10 us gap, 100 us quarter anodic phase), either order, with mismatch | at most 3 | 0.1755 to 1.494 (samples) | 1.562 | ss_cold code=77 polarity=0 sample 5 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
+| Cathodic against anodic charge of the first asymmetric pulse after rst_n or halt (half A as input, quarter output on segment 0, as the bench sets them), code 77, 25 us full cathodic phase, 10 us gap, 100 us quarter anodic phase, either order, with mismatch | at most 3 | 0.1755 to 1.494 (samples) | 1.562 | ss_cold code=77 polarity=0 sample 5 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
 | Quarter-phase anodic current of the Verilog-A model against the transistor channel with quarter set, code 255, output at mid-rail | at most 1 | 0.0001204 | 0.0009068 | ss_cold | % | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
 | Largest difference between the model's and the transistor channel's current over the swing vcc/2 -+ 1.05 V, each phase, code 255, in percent of the mid-rail current | at most 0.2 | 0.02401 | 0.108 | ff_hot | % | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
 | The model's cathodic 1 % droop point against the transistor channel's, code 255 | -10 to 10 | -0.2969 | -0.648 | ss_cold | mV | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
@@ -214,7 +214,7 @@ flow/run.sh takes the sequencer through the PDK's stock OpenROAD flow on sky130h
 
 ## Drawn blocks
 
-Five blocks are drawn, each by a short Magic script of its own in layout/ from the PDK's device generators with straight metal (`make layout` writes build/layout/NAME.gds): dac_array, dac_cascode, bias, steer and anodic_mirror. In dac_array every binary group and the eight reference units are spread symmetrically about the array's centre inside a ring of dummy units. The anodic mirror's segments are split in two halves placed mirror-symmetric about its centre, with a dummy segment at each end. Each block has its own configuration in signoff/ (KLayout and Magic DRC, netgen LVS, capacitance extraction, one row on the block alone and a planted layout fault that LVS must catch). Since commit 4c6b15d every bench of signoff/maastim.toml simulates all five extracted, with every other block from its schematic. The results table above comes from an earlier run in which only dac_array was extracted, as its netlist column says. The datasheet's layout section shows each block with its area.
+Five blocks are drawn, each by a short Magic script of its own in layout/ from the PDK's device generators with straight metal (`make layout` writes build/layout/NAME.gds): dac_array, dac_cascode, bias, steer and anodic_mirror. In dac_array every binary group and the eight reference units are spread symmetrically about the array's centre inside a ring of dummy units. The anodic mirror's segments are split in two halves placed mirror-symmetric about its centre, with a dummy segment at each end. Each block has its own configuration in signoff/ (KLayout and Magic DRC, netgen LVS, capacitance extraction, one row on the block alone and a planted layout fault that LVS must catch). Since commit 4c6b15d every bench of signoff/maastim.toml simulates all five extracted, with every other block from its schematic. The datasheet's layout section shows each block with its area.
 
 ![dac_array as drawn, with its group map](doc/dac_array_layout.png)
 

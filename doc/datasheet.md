@@ -109,7 +109,7 @@ Two pins, latched with start like width and gap, choose the pulse's shape. polar
 
 The anodic mirror is built of eight equal segments (175/2 each) in two halves of four. Each segment's drain has a switch to the input side and one to the output side, under cascodes that every conducting segment shares with one other. One half always forms the input, so the mirror input always holds four segments at a quarter of the current each. The other half is the output of an equal phase, and one of its segments alone gives the quarter phase. Every conducting segment and cascode therefore carries a quarter of the current in every mode, which keeps the quarter ratio free of a systematic error from the cascodes' operating points.
 
-The sequencer trades the halves from one pulse to the next, so the mirror's mismatch changes sign and a pair of equal pulses leaves only a second-order residue (mirror_pair_error row, at most 0.3 % with 30 mismatch samples at every corner). In the quarter phase the output segment also steps through its half, so eight quarter pulses use every segment once (mirror_rotation_error row, at most 0.5 %). Each ratio keeps its own toggle and count, so a host that alternates the ratio still gets both cancellations. A single pulse stays within the specification's 3 % in either half (charge_imbalance and charge_imbalance_swapped rows) and a single asymmetric pulse too (asymmetric_imbalance row). After rst_n or halt the next pulse of each ratio starts with half A as the input and segment 0 as the quarter output.
+The sequencer trades the halves from one pulse to the next, so the mirror's mismatch changes sign and a pair of equal pulses leaves only a second-order residue (mirror_pair_error row, at most 0.3 % with 30 mismatch samples at every corner). In the quarter phase the output segment also steps through its half, so eight quarter pulses use every segment once (mirror_rotation_error row, at most 0.5 %). Each ratio keeps its own toggle and count, so a host that alternates the ratio still gets both cancellations. A single pulse stays within the specification's 3 % in either half (charge_imbalance and charge_imbalance_swapped rows), and so does the first asymmetric pulse after rst_n or halt (asymmetric_imbalance row); no row covers the other seven output segments. After rst_n or halt the next pulse of each ratio starts with half A as the input and segment 0 as the quarter output.
 
 ## Application notes
 
@@ -185,7 +185,7 @@ Figures from the CI run of commit 3a52169 (values.csv of `signoff run signoff/ma
 | Charge left by one pulse as in charge_left with the anodic phase first | at most 1 | 0.06423 to 0.445 | 1.164 | ss_cold code=255 polarity=1 | pC | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | unmet |
 | Charge left by one asymmetric pulse, 10 us full cathodic phase, 2 us gap and a 40 us quarter anodic phase, either order, return switch open, nominal devices | at most 1 | 0.2878 to 0.5447 | 1.012 | ff_hot code=255 polarity=0 ratio=1 | pC | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | unmet |
 | Settled quarter anodic current against the full cathodic current of the asymmetric pulse, against 0.25, nominal devices | at most 1 | 0.02463 to 0.02903 | 0.04503 | ff_hot code=255 polarity=0 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
-| Cathodic against anodic charge of the asymmetric pulse (code 77, 25 us full cathodic phase, 10 us gap, 100 us quarter anodic phase), either order, with mismatch | at most 3 | 0.1755 to 1.494 (samples) | 1.562 | ss_cold code=77 polarity=0 sample 5 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
+| Cathodic against anodic charge of the first asymmetric pulse after rst_n or halt (half A as input, quarter output on segment 0, as the bench sets them), code 77, 25 us full cathodic phase, 10 us gap, 100 us quarter anodic phase, either order, with mismatch | at most 3 | 0.1755 to 1.494 (samples) | 1.562 | ss_cold code=77 polarity=0 sample 5 | % | extracted bias, dac_array, dac_cascode, steer and anodic_mirror, other blocks schematic | met |
 | Quarter-phase anodic current of the Verilog-A model against the transistor channel with quarter set, code 255, output at mid-rail | at most 1 | 0.0001204 | 0.0009068 | ss_cold | % | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
 | Largest difference between the model's and the transistor channel's current over the swing vcc/2 -+ 1.05 V, each phase, code 255, in percent of the mid-rail current | at most 0.2 | 0.02401 | 0.108 | ff_hot | % | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
 | The model's cathodic 1 % droop point against the transistor channel's, code 255 | -10 to 10 | -0.2969 | -0.648 | ss_cold | mV | model against the transistors (extracted dac_array, dac_cascode, bias, steer and anodic_mirror, other blocks schematic) | met |
@@ -248,7 +248,7 @@ Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) i
 
 ## Corner crossings
 
-Outside CI, every row of the channel was run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices (`make crossings` on commit b93440c). Every row held at every crossing except the charge left by one pulse at code 255, a row of our own with a 1 pC aim: 2.17 pC at ss hot, 4.23 pC at fs hot and -1.08 pC at sf cold, all at vdd 1.62 V and vcc 4.5 V. At 70 C and the bottom of the compliance range M_dum still passes about 0.4 uA into node D in the cathodic phase. The record is in [Corner crossings](crossings.md).
+Outside CI, the channel's rows of commit 0563874 were run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices with dac_array extracted and every other block from its schematic (`make crossings`, recorded in [Corner crossings](crossings.md)). In that run charge_left, a row of our own with a 1 pC aim, missed at code 255 at ff_hot_rc_high (1.028 pC), ss_cold_rc_low (1.093 pC) and sf_cold (1.119 pC), channel_clip_clear failed at fs_cold, where the anodic compliance flag, before its comparator was mended, set clip with the 2.5 kohm electrode, and compliance_swing_margin and compliance_droop_margin gave no figure at any of the nine crossings. The mended comparator (commit 8eb9d0e) was then run on the compliance_monitor bench at fs_cold, sf_cold, fs_hot, ss_hot and sf_hot (vdd 1.62 V) and ff_cold (vdd 1.98 V), each at vcc 4.5 and 5.5 V, with every margin positive (the least a swing margin of 0.020 V at fs_hot and vcc 4.5 V), and on the channel bench at fs_cold with no clip set; no crossing run of the comparator as changed in commit 48eee36, or of the channel with its pulse modes and five drawn blocks, is recorded.
 
 ## Linearity over mismatch
 

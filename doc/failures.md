@@ -104,7 +104,7 @@ The compliance monitor was designed on the channel before M_dum's gate switch, w
 
 ## Anodic compliance flag high at mid-rail at the fs, 0 C crossing
 
-The first `make crossings` with the fault blocks (commit 0563874) gave channel_clip_clear 1 at fs_cold, and the compliance_monitor bench stopped there with "flag_ano is high at mid-rail". The anodic comparator's first stage was right (its output low with the electrode at mid-rail), but its second stage carries a fifth of the vcp diode's current (XA5S, pfet 0.42/20) into a diode in the vdd domain, and XA8 mirrored it twice against a quarter-unit pull-up. With slow PMOS and fast NMOS the long-L copies gave XA5S under half of the pull-up. XA8 is now six times XA7. On the mended cell, `signoff sim crossings/maastim_crossings.toml compliance_monitor --corner fs_cold,sf_cold,fs_hot,ss_hot,ff_cold,sf_hot --at vcc=4.5,5.5` gave every margin positive, the least being a swing margin of 0.020 V at fs_hot and vcc 4.5 V (nominal devices), and the channel bench at fs_cold gave clip_set 0 and halt_high 0. The record in Corner crossings is the run before this change, so its two compliance rows show no figure and fs_cold shows the false clip. The compliance rows at ss_hot, ff_hot_low_supply, ff_hot_rc_high and ss_cold_rc_low were not rerun on the mended cell.
+The first `make crossings` with the fault blocks (commit 0563874) gave channel_clip_clear 1 at fs_cold, and the compliance_monitor bench stopped there with "flag_ano is high at mid-rail". The anodic comparator's first stage was right (its output low with the electrode at mid-rail), but its second stage carries a fifth of the vcp diode's current (XA5S, pfet 0.42/20) into a diode in the vdd domain, and XA8 mirrored it twice against a quarter-unit pull-up. With slow PMOS and fast NMOS the long-L copies gave XA5S under half of the pull-up. XA8 is now six times XA7. On the mended cell, `signoff sim crossings/maastim_crossings.toml compliance_monitor --corner fs_cold,sf_cold,fs_hot,ss_hot,ff_cold,sf_hot --at vcc=4.5,5.5` gave every margin positive, the least being a swing margin of 0.020 V at fs_hot and vcc 4.5 V (nominal devices), and the channel bench at fs_cold gave clip_set 0 and halt_high 0. The record in Corner crossings is the run before this change, so its two compliance rows show no figure and fs_cold shows the false clip. The compliance rows at ff_hot_low_supply, ff_hot_rc_high and ss_cold_rc_low were not rerun on the mended cell.
 
 ## make pulse failed on a fresh clone
 
