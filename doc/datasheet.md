@@ -248,7 +248,7 @@ Mean supply currents of the channel bench (code 255, 100 us phases, 10 us gap) i
 
 ## Corner crossings
 
-Outside CI, the channel's rows of commit 0563874 were run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices with dac_array extracted and every other block from its schematic (`make crossings`, recorded in [Corner crossings](crossings.md)). In that run charge_left, a row of our own with a 1 pC aim, missed at code 255 at ff_hot_rc_high (1.028 pC), ss_cold_rc_low (1.093 pC) and sf_cold (1.119 pC), channel_clip_clear failed at fs_cold, where the anodic compliance flag, before its comparator was mended, set clip with the 2.5 kohm electrode, and compliance_swing_margin and compliance_droop_margin gave no figure at any of the nine crossings. The mended comparator (commit 8eb9d0e) was then run on the compliance_monitor bench at fs_cold, sf_cold, fs_hot, ss_hot and sf_hot (vdd 1.62 V) and ff_cold (vdd 1.98 V), each at vcc 4.5 and 5.5 V, with every margin positive (the least a swing margin of 0.020 V at fs_hot and vcc 4.5 V), and on the channel bench at fs_cold with no clip set; no crossing run of the comparator as changed in commit 48eee36, or of the channel with its pulse modes and five drawn blocks, is recorded.
+Outside CI, the channel's rows of commit 0563874 were run once at nine crossings of the specification's ranges (ss hot, ff cold, ff hot at low supply, both process skews hot and cold, and the resistor and capacitor extremes against the process), on nominal devices with dac_array extracted and every other block from its schematic (`make crossings`, recorded in [Corner crossings](crossings.md)). In that run charge_left, a row of our own with a 1 pC aim, missed at code 255 at ff_hot_rc_high (1.028 pC), ss_cold_rc_low (1.093 pC) and sf_cold (1.119 pC), channel_clip_clear failed at fs_cold, where the anodic compliance flag, before its comparator was mended, set clip with the 2.5 kohm electrode, and compliance_swing_margin and compliance_droop_margin gave no figure at any of the nine crossings. The mended comparator (commit 8eb9d0e, a schematic) was then run on the compliance_monitor bench at fs_cold, sf_cold, fs_hot, ss_hot and sf_hot (vdd 1.62 V) and ff_cold (vdd 1.98 V), each at vcc 4.5 and 5.5 V, and on the channel bench at fs_cold, with the results in the design failure notes (Anodic compliance flag high at mid-rail at the fs, 0 C crossing); no crossing run of the comparator as changed in commit 48eee36, or of the channel with its pulse modes and five drawn blocks, is recorded.
 
 ## Linearity over mismatch
 
