@@ -265,3 +265,9 @@ halt and clip stay 0 in both channel runs. Each `signoff sim` includes about 30 
 ## CI time after the receiver and the output-stage benches
 
 The CI run of 3a52169 took 22081 CPU seconds (368 minutes) and 3186 s of wall time on eight cores, against 27001 s on a12c7fd, our own aim of 120 minutes and the limit of 180 (per-bench seconds in the README's bench time table). The DC benches' move to the output stage saved about 2,300 s (dnl 2193 to 362 s, compliance 265 to 27 s, the model bench 578 to 267 s and its planted fault 842 to 432 s), `make pulse` went from one channel run (1294 to 1404 s on a12c7fd) to 156 CPU s measured alone at 10 us phases, and the clock receiver's redesign and the shorter lead-ins took the channel bench from 1294 to 1404 s a run to 778 to 849 s and clock_glitch from 853 to 897 s to 633 to 667 s. The whole-channel benches took 9,268 s, 43 % of the run, and charge_left (2,484 s for 45 runs), compliance_monitor (2,403 s for 66), charge_balance (1,538 s for 60) and asymmetric (1,307 s for 66) are the largest of the rest. What is left is the cost of a transistor-level channel of about a thousand devices at every Newton iteration (3.5 ms an iteration in a compliance_monitor run at tt, three quarters of it in matrix load) and of the receiver's events at each clock edge. The next steps are the receiver's last factor of two, which needs its output's wire load known from layout, and whole-channel benches that share one run where their figures allow it. Both figures stay in signoff/pending.
+
+## CI run of 1c0a146 stopped by its sign-off target
+
+The CI run of 1c0a146, whose circuits and benches are those of c7609b5, exited 2 after 6675 s (45376 CPU s): `make test` failed at its signoff target, one `signoff run` having failed, while `make pulse` passed. The part of its output on record holds steer's SIGNOFF PASS, the pending list and make's error, but not which check failed. The whole `.ci/run` of c7609b5, on a host that took 48682 CPU s for the same work, passed, and its longest runs were the channel bench (1581 to 1754 s a run) and clock_glitch (1574 to 1671 s), against signoff's 30 minutes for a run, so a whole-channel run past that time is the likely cause; the record does not show it. Fix: the channel and clock_glitch benches may run 60 minutes (`minutes = 60` in benches/channel.toml), which no figure depends on.
+
+Tried first, on copies of the six benches that run the sequencer in Icarus (all three corners, up to nine ngspice runs on eight cores at a time): ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and `set xtrtol=7` restores it. The runs took half the time (channel 675 to 882 s, clock_glitch 730 to 952 s, code_step 155 to 199 s, clock_pause 500 to 622 s), but the sequencer's phases came out wrong: the cathodic phase lasted 94 clock cycles at tt (-6.05 % of its charge) and the anodic phase 99 at ss_cold (-1.07 %), and clock_slow_edges read 0.096 % at tt against 0.016 %. Not kept; why the sequencer lost those edges was not looked into.
