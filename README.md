@@ -87,7 +87,7 @@ A pulse runs three lead-in cycles after start is accepted (the bias settles from
 
 ## Results
 
-The CI run of commit 3a52169, on a clean clone with an empty HOME and ../shared beside it, passed (exit 0) in 3186 s of wall time and 22081 s (368 minutes) of CPU time on eight cores, as it prints them. The latest whole `.ci/run`, the same way on commit c7609b5, whose circuits and benches are those of 3a52169, passed (exit 0) in 7379 s of wall time and 48682 s (811 minutes) of CPU time on eight cores of a host where each bench took 1.9 to 4.3 times its seconds in the bench time table below (2.28 times in all). The CI run of 1c0a146, whose circuits and benches are the same, failed at its signoff target, and the part of its output on record does not show which check failed (see the design failure notes); the channel and clock_glitch benches now may run 60 minutes a run, and the whole `.ci/run` of 5e4479c, the same way as the others, passed (exit 0) in 6025 s of wall time and 40328 s (672 minutes) of CPU time on eight cores. Each ran `make pulse` beside `make test`. In each, the five drawn blocks (anodic_mirror, bias, dac_array, dac_cascode and steer) gave SIGNOFF PASS, and signoff/maastim.toml SIGNOFF OPEN (3039 s, 7131 s and 5776 s), 78 of its 82 spec items met and all six planted faults caught. The four open items are charge_left (1.126 pC at ss_cold, code 255), charge_left_anodic_first (1.164 pC at ss_cold, code 255), charge_left_asymmetric (1.012 pC at ff_hot, code 255) and pair_ratio (1.382 % at ss_cold, sample 9), all listed in signoff/pending (see Known limitations). The three passing runs are over the 180-minute CPU limit and our own aims of 120 CPU minutes and 30 minutes of wall time, and the run of c7609b5 over CI's two hours, which signoff/pending lists too.
+The CI run of commit 3a52169, on a clean clone with an empty HOME and ../shared beside it, passed (exit 0) in 3186 s of wall time and 22081 s (368 minutes) of CPU time on eight cores, as it prints them. A later whole `.ci/run`, the same way on commit c7609b5, whose circuits and benches are those of 3a52169, passed (exit 0) in 7379 s of wall time and 48682 s (811 minutes) of CPU time on eight cores of a host where each bench took 1.9 to 4.3 times its seconds in the bench time table below (2.28 times in all). The CI run of 1c0a146, whose circuits and benches are the same, failed at its signoff target, and the part of its output on record does not show which check failed (see the design failure notes); the channel and clock_glitch benches now may run 60 minutes a run, and the whole `.ci/run` of 5e4479c, the same way as the others, passed (exit 0) in 6025 s of wall time and 40328 s (672 minutes) of CPU time on eight cores. Each ran `make pulse` beside `make test`. In each, the five drawn blocks (anodic_mirror, bias, dac_array, dac_cascode and steer) gave SIGNOFF PASS, and signoff/maastim.toml SIGNOFF OPEN (3039 s, 7131 s and 5776 s), 78 of its 82 spec items met and all six planted faults caught. The four open items are charge_left (1.126 pC at ss_cold, code 255), charge_left_anodic_first (1.164 pC at ss_cold, code 255), charge_left_asymmetric (1.012 pC at ff_hot, code 255) and pair_ratio (1.382 % at ss_cold, sample 9), all listed in signoff/pending (see Known limitations). The three passing runs are over the 180-minute CPU limit and our own aims of 120 CPU minutes and 30 minutes of wall time, and the run of c7609b5 over CI's two hours, which signoff/pending lists too.
 
 Every figure below comes from the values.csv of the CI run of 3a52169; the same script on the runs of c7609b5 and 5e4479c writes the same table. The table is written by scripts/datasheet_tables.py (`make datasheet`), the same as the datasheet's electrical characteristics. The netlist column names the blocks that each bench's runs took from their layout, read from the run's cells, and the whole-channel benches run the sequencer RTL in Icarus.
 

@@ -270,4 +270,4 @@ The CI run of 3a52169 took 22081 CPU seconds (368 minutes) and 3186 s of wall ti
 
 The CI run of 1c0a146, whose circuits and benches are those of c7609b5, exited 2 after 6675 s (45376 CPU s): `make test` failed at its signoff target, one `signoff run` having failed, while `make pulse` passed. The part of its output on record holds steer's SIGNOFF PASS, the pending list and make's error, but not which check failed. The whole `.ci/run` of c7609b5, on a host that took 48682 CPU s for the same work, passed, and its longest runs were the channel bench (1581 to 1754 s a run) and clock_glitch (1574 to 1671 s), against signoff's 30 minutes for a run, so a whole-channel run past that time is the likely cause; the record does not show it. Fix: the channel and clock_glitch benches may run 60 minutes (`minutes = 60` in benches/channel.toml), which no figure depends on. The whole `.ci/run` of 5e4479c, with that change, passed in 6025 s and 40328 CPU s, with the channel bench at 1267 to 1452 s a run and clock_glitch at 1136 to 1176 s, and every figure as on c7609b5.
 
-Tried first, on copies of the six benches that run the sequencer in Icarus (all three corners, up to nine ngspice runs on eight cores at a time): ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and `set xtrtol=7` restores it. The runs took half the time (channel 675 to 882 s, clock_glitch 730 to 952 s, code_step 155 to 199 s, clock_pause 500 to 622 s), but the sequencer's phases came out wrong: the cathodic phase lasted 94 clock cycles at tt (-6.05 % of its charge) and the anodic phase 99 at ss_cold (-1.07 %), and clock_slow_edges read 0.096 % at tt against 0.016 %. Not kept; why the sequencer lost those edges was not looked into.
+Tried first, on a copy: ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, as the six benches that run the sequencer in Icarus do, and `set xtrtol=7` restores it. Four of them were run at all three corners (up to nine ngspice runs on eight cores at a time; clip and clock_stop were not run). Their runs took a half to two thirds of the time of c7609b5's (channel 675 to 882 s, clock_glitch 730 to 952 s, code_step 155 to 199 s, clock_pause 500 to 622 s), but the sequencer's phases came out wrong: the cathodic phase lasted 94 clock cycles at tt (-6.05 % of its charge) and the anodic phase 99 at ss_cold (-1.07 %), and clock_slow_edges read 0.096 % at tt against 0.016 %. Not kept; why the sequencer lost those edges was not looked into.
